@@ -1,0 +1,46 @@
+* boa_bias bias distribution
+.subckt boa_bias VDD VSS IBIAS PBT PBL NCAS PCAS ISRV
+
+* reference diode, 1 uA from IBIAS in two 0.5 uA units
+* W4 L20 units keep every NMOS sink in strong inversion and quiet
+xref1 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xref2 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* tail bias line, 0.5 uA into a PMOS unit diode
+* W8 L4 unit sits near moderate inversion so the tail keeps its knee below 0.15 V
+xsnk_pbt PBT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdio_pbt PBT PBT VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* Y-load bias line, 0.5 uA into the load's own unit
+* long L matches the load device, which sets the output resistance at Y
+xsnk_pbl PBL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdio_pbl PBL PBL VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* NMOS cascode gate, 0.5 uA
+* W0.5 L20 diode runs at four times the mirror's current density,
+* which puts NCAS one cascode VGS plus one mirror overdrive above VSS
+xsrc_ncas NCAS PBT VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdio_ncas NCAS NCAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* PMOS cascode gate for the low-voltage fold, 0.5 uA
+* weak W2 L10 diode leaves about 0.2 V across the fold devices
+xsnk_pcas PCAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdio_pcas PCAS PCAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* servo bias, about 0.1 uA
+* five tail units in series act as one unit of five times the length
+xsrv1 srv1 PBT VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsrv2 srv2 PBT srv1 VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsrv3 srv3 PBT srv2 VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsrv4 srv4 PBT srv3 VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsrv5 ISRV PBT srv4 VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* estimated wire loads
+cw_ibias IBIAS VSS 20f
+cw_pbt PBT VSS 15f
+cw_pbl PBL VSS 10f
+cw_ncas NCAS VSS 15f
+cw_pcas PCAS VSS 10f
+cw_isrv ISRV VSS 10f
+
+.ends boa_bias

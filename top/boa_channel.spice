@@ -1,0 +1,19 @@
+* boa_channel recording channel top
+.subckt boa_channel VDD VSS INP INN OUT VREF IBIAS
+
+xbias VDD VSS IBIAS PBT PBL NCAS PCAS ISRV boa_bias
+xls VDD VSS INP INN LSP LSN IBIAS boa_ls
+xcore TAIL LSP LSN OUTA X NCAS VSS boa_core
+xfold VDD TAIL OUTA X PBT PCAS boa_fold
+xcs VDD VSS X Y PBL boa_cs
+xservo VDD VSS OUT VREF X ISRV boa_servo
+xbuf VDD VSS Y OUT IBIAS boa_buf
+
+* estimated wire loads between blocks
+cw_x X VSS 30f
+cw_y Y VSS 20f
+cw_lsp LSP VSS 20f
+cw_lsn LSN VSS 20f
+cw_out OUT VSS 50f
+
+.ends boa_channel
