@@ -11,23 +11,23 @@ xref2 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.
 xsnk_pbt PBT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdio_pbt PBT PBT VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* Y-load bias line, 2 uA into four load units
+* Y-load bias line, 2 uA into four W100 L11 load units
 * a 1:1 line of the load's own unit adds no more than the load's noise at Y
 xsnk_pbl1 PBL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsnk_pbl2 PBL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsnk_pbl3 PBL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsnk_pbl4 PBL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdio_pbl1 PBL PBL VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.6 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xdio_pbl2 PBL PBL VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.6 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xdio_pbl3 PBL PBL VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.6 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xdio_pbl4 PBL PBL VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdio_pbl1 PBL PBL VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=11 ad=29 as=29 pd=200.58 ps=200.58
+xdio_pbl2 PBL PBL VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=11 ad=29 as=29 pd=200.58 ps=200.58
+xdio_pbl3 PBL PBL VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=11 ad=29 as=29 pd=200.58 ps=200.58
+xdio_pbl4 PBL PBL VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=11 ad=29 as=29 pd=200.58 ps=200.58
 
 * NMOS cascode gate, 0.5 uA
-* two W0.5 L20 diodes in series at four times the mirror's current density
+* two W1 L20 diodes in series at four times the mirror's current density
 * put NCAS one cascode VGS plus the L 40 mirror's overdrive above VSS
 xsrc_ncas NCAS PBT VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdio_ncas1 NCAS NCAS NCAS1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdio_ncas2 NCAS1 NCAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdio_ncas1 NCAS NCAS NCAS1 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdio_ncas2 NCAS1 NCAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PMOS cascode gate for the low-voltage fold, 0.5 uA
 * weak W2 L10 diode leaves about 0.2 V across the fold devices

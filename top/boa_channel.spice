@@ -1,12 +1,14 @@
 * boa_channel recording channel top
-.subckt boa_channel VDD VSS INP INN OUT VREF IBIAS
+
+* channel with the servo's sense input on its own port
+.subckt boa_channel_loop VDD VSS INP INN OUT SENSE VREF IBIAS
 
 xbias VDD VSS IBIAS PBT PBL NCAS PCAS ISRV boa_bias
 xls VDD VSS INP INN LSP LSN IBIAS boa_ls
 xcore TAIL LSP LSN OUTA X NCAS VSS boa_core
 xfold VDD TAIL OUTA X PBT PCAS boa_fold
 xcs VDD VSS X Y PBL boa_cs
-xservo VDD VSS OUT VREF X ISRV boa_servo
+xservo VDD VSS SENSE VREF X ISRV boa_servo
 xbuf VDD VSS Y OUT IBIAS boa_buf
 
 * estimated wire loads between blocks
@@ -15,5 +17,11 @@ cw_y Y VSS 20f
 cw_lsp LSP VSS 20f
 cw_lsn LSN VSS 20f
 cw_out OUT VSS 50f
+cw_sense SENSE VSS 20f
 
+.ends boa_channel_loop
+
+* channel with its servo loop closed
+.subckt boa_channel VDD VSS INP INN OUT VREF IBIAS
+xloop VDD VSS INP INN OUT OUT VREF IBIAS boa_channel_loop
 .ends boa_channel

@@ -1,0 +1,53 @@
+boa-probe output DC level
+.include ../top/boa_channel.spice
+.include electrode.spice
+
+* supply, bias and reference
+vdd VDD 0 {vdd}
+vcm VCM 0 {vdd/2}
+ibias VDD IBIAS 1u
+rvref VCM VREF 10k
+
+* inputs at rest through the electrodes
+xep INP VCM boa_electrode
+xen INN VCM boa_electrode
+
+* channel into the ADC sampling capacitor
+xdut VDD 0 INP INN OUT VREF IBIAS boa_channel
+cadc OUT 0 2p
+
+.control
+set num_threads=1
+save v(out) v(vdd) v(xdut.xloop.x) v(xdut.xloop.y) v(xdut.xloop.outa) v(xdut.xloop.xcore.qa) v(xdut.xloop.xcore.qb)
+op
+let out_op = v(out)
+let vdd_op = v(vdd)
+let x_v = v(xdut.xloop.x)
+let y_v = v(xdut.xloop.y)
+let outa_v = v(xdut.xloop.outa)
+let qa_v = v(xdut.xloop.xcore.qa)
+let qb_v = v(xdut.xloop.xcore.qb)
+let cascode_a_vds = outa_v - qa_v
+let cascode_b_vds = x_v - qb_v
+let load_vsd = vdd_op - y_v
+
+* confirm the operating point with a short transient from it
+tran 10u 20m
+meas tran out_end avg v(out) from=15m to=20m
+
+* the operating point vectors stay in the first plot
+let drift_mv = abs(out_end - op1.out_op) * 1000
+if drift_mv > 5
+  echo "operating point failed: OUT drifts from it"
+else
+  let out_error_mv = abs(op1.out_op - op1.vdd_op / 2) * 1000
+  let x_v = op1.x_v
+  let y_v = op1.y_v
+  let outa_v = op1.outa_v
+  let cascode_a_vds = op1.cascode_a_vds
+  let cascode_b_vds = op1.cascode_b_vds
+  let load_vsd = op1.load_vsd
+  print out_error_mv x_v y_v outa_v cascode_a_vds cascode_b_vds load_vsd drift_mv
+end
+.endc
+.end
