@@ -9,8 +9,10 @@ ibias VDD IBIAS 1u
 rvref VCM VREF 10k
 
 * differential source through the electrodes
-vsp TP VCM dc 0 ac 0.5
-vsn TN VCM dc 0 ac 0.5 180
+* A DC input offset (offset, 0 by default) pushes the servo's actuator along its range.
+.param offset=0
+vsp TP VCM dc {offset/2} ac 0.5
+vsn TN VCM dc {-offset/2} ac 0.5 180
 xep INP TP boa_electrode
 xen INN TN boa_electrode
 

@@ -1,0 +1,103 @@
+Design notes
+============
+
+Each entry records a design failure met while the first cut was built, its
+cause and the fix. Figures name the run that gave them. Runs marked
+``signoff sim`` are ``signoff sim signoff/channel.toml BENCH --corner tt
+--samples 0`` unless another corner is named.
+
+Gain of the Y stage
+-------------------
+
+The plan set the Y stage's gain from an Early voltage of 7 V. Kit sweeps of
+nfet_01v8 at L = 20 um gave an Early voltage near 20 V and a gm/gds of 330 to
+390 at every length tried, so the first cut with long devices at Y gave about
+62 dB at tt, above the 54 dB target. The budget's Early voltage was wrong.
+
+The first fix raised I_L to 4.5 uA, which cut the first stage's gain. It
+raised the input-referred noise to 8.35 uVrms (limit 8), because the noise of
+the Y side refers to the input through gm2 / gm_L. That fix was dropped.
+
+The second fix set the gain with a short Y load (pfet W10 L0.6, Early voltage
+near 8 V). It gave 54.3 dB and 7.1 uVrms, but see the THD entry below.
+
+Harmonic distortion at Y
+------------------------
+
+With the short Y load the ``thd`` bench gave 1.89 % at tt (limit 1 %), almost
+all of it second harmonic at Y. The load sat 0.53 V from VDD, and the short
+device's output conductance changes steeply with its source-drain voltage
+there. Longer loads of the same current density (W40 L4, W30 L4, W2 L20) made
+it worse, from 1.4 % to 9.9 %, because their knees sit higher.
+
+The fix puts the load in weak inversion, four W100 L11 units at 0.5 uA each,
+whose knee is near 0.1 V. MN_L grew to four units (I_L = 2 uA), so that M2
+copies it 1:1. The buffer went to four W40 L0.5 followers, whose lower VGS
+drops Y by 50 mV and gives the load 0.43 V at ss_1v62_0c. The ``thd`` bench
+then gave 0.05 % at tt and 0.45 % at ss_1v62_0c, with 53.4 dB at tt. The
+plan's THD budget assumed the load stayed clear of its knee at every corner,
+which the short load did not.
+
+Noise of the mirror inputs
+--------------------------
+
+The first mirror units were single L20 devices, and ``noise`` gave
+8.46 uVrms. In strong inversion a mirror device's flicker current depends on
+its length and current alone, so each unit became two L20 devices in series
+(L = 40 um). The noise fell to 7.1 uVrms. The NMOS cascode bias then had to
+rise, so NCAS comes from two diodes in series at four times the mirror's
+current density.
+
+Side-A cascode at the slow corner
+---------------------------------
+
+With W3 mirror stacks the ``dc`` bench at ss_1v62_0c gave 44 mV across the
+side-A NMOS cascode, which left it in triode. The L40 stack needed 0.4 V of
+drain voltage at 1.5 uA. Doubling the stack's width to W6 lowered its knee to
+about 0.3 V and gave the cascode 0.20 V at that corner, with no change of
+noise (7.14 uVrms at tt), since the flicker of these devices does not depend
+on width.
+
+Y-load bias line
+----------------
+
+A first Y-load bias that mirrored a single diode at a 1:4 ratio added its
+reference and sink noise at Y four times over. The line is now a 1:1 copy,
+four sinks into four diodes of the load's own unit, so it adds no more noise
+than the load.
+
+Buffer level
+------------
+
+The first buffer follower (one narrow lvt unit) had a VGS near 0.45 V, which
+lifted Y and squeezed the load. Wider units in weak inversion lowered VGS,
+first two W20 L0.5 units and now four W40 L0.5 units.
+
+P-well junction of the buffer in ngspice
+----------------------------------------
+
+With the combined library that signoff loads, every transient stalled on its
+first steps, and a small test of the p-well to deep n-well diode alone lost
+2.8 uA of its node's current at the operating point. The combined library's
+``diode_pw2dn`` gives its series resistance as 900e-12 ohm per unit area with
+the area in square micrometres, so the junction's series resistance is
+7.5 pohm, and ngspice stops its Newton steps early on that node. The kit's own
+ngspice model of the same junction without the series resistance
+(``diode_pw2dn_noresistor``) solves correctly. The buffer uses it, through
+``signoff/pw2dn_junction.spice``, which ties the model's corner factors to the
+combined library's parameters and wraps it in a subcircuit, because signoff
+calls every kit diode as a subcircuit. The 7.5 ohm that the junction loses is
+far below anything at OUT.
+
+Benches
+-------
+
+* A save list leaves ngspice's ``.noise`` without its data, so the ``noise``
+  bench saves nothing.
+* After ``tran``, vectors made at the operating point stay in the first plot
+  and are read as ``op1.NAME``.
+* A one-point ``ac`` run makes ``meas ... at=1k`` fail, so ``cmrr`` sweeps
+  three points around 1 kHz.
+* In the development stub of the servo, the integrator's sign was once
+  reversed, which drove OUT to a rail. The benches' operating-point check
+  caught it.

@@ -1,0 +1,60 @@
+Port note
+=========
+
+The boa-probe channel keeps the ratioed cascode-mirror current gain of the
+amplifier in the micro-recording probe thesis (section 2.2.2 and the final
+versions of section 2.2.6): a differential pair whose high-swing cascode NMOS
+mirrors copy each side's current 1:5 into a high-impedance node, followed by a
+voltage buffer. Every other change from that amplifier is listed here with its
+reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 35 40
+
+   * - Part
+     - Original
+     - boa-probe, and why
+   * - Process and supply
+     - Subthreshold design on a 2.2 V supply (section 2.1)
+     - SKY130 (nfet_01v8, nfet_01v8_lvt, pfet_01v8, cap_mim_m3_1) on 1.62 to
+       1.98 V at 0 to 70 C, the recording chip's supply.
+   * - Input level shifters
+     - PMOS source followers at the inputs, which move the level up
+       (section 2.2.2, figures 2.8 and 2.9)
+     - nfet_01v8_lvt followers that move the input common mode down by one
+       VGS, so the PMOS pair keeps its headroom at 1.62 V with the
+       electrodes at mid-supply.
+   * - Node before the buffer
+     - The "prebuff" node has no defined DC level, so the gain spread widely
+       in Monte Carlo runs (section 2.2.5), and one version needs an external
+       converter on it (sections 2.2.6 and 3.3)
+     - Node X is loaded by the diode-connected MN_L of a common-source second
+       stage, and a subthreshold gm-C servo compares OUT with VREF and feeds
+       X through a PMOS actuator. The servo holds every DC level, removes the
+       offset without trim and sets the high-pass corner.
+   * - Second stage
+     - The mirror output drives the buffer directly
+     - MN_L and M2 copy the X current into Y, where M2 and a weak-inversion
+       PMOS load set the voltage gain. The load runs in weak inversion
+       (W100 L11 units) so that its knee stays clear of the output swing.
+   * - Mirror units
+     - Single devices
+     - Each unit is two L20 devices in series (L = 40 um) under one cascode,
+       because mirror flicker in strong inversion depends on length alone.
+   * - Fold and tail
+     - Folded cascode at the output mirror (section 2.2)
+     - A PMOS tail and a 1:1 PMOS fold mirror with a low-voltage cascode
+       biased from ``boa_bias``. A stacked PMOS cascode leaves no room for
+       OUTA at 1.62 V.
+   * - Output buffer
+     - Source followers and class-AB buffers that shifted the DC level or
+       lacked headroom (section 2.2.4, figure 2.5)
+     - A class-A nfet_01v8_lvt source follower in its own p-well inside a
+       deep n-well, with the body tied to OUT. With no body effect its VGS
+       stays near 0.32 V and its gain near 0.97, into a 2 pF ADC sampling
+       capacitor.
+   * - Bias
+     - Bias voltages from outside the amplifier
+     - ``boa_bias`` makes every bias line from one 1 uA current at IBIAS.
+       No block is self-biased.
