@@ -18,7 +18,7 @@ cadc OUT 0 2p
 
 .control
 set num_threads=1
-save v(out) v(vdd) v(xdut.xloop.x) v(xdut.xloop.y) v(xdut.xloop.outa) v(xdut.xloop.xcore.qa) v(xdut.xloop.xcore.qb)
+save v(out) v(vdd) v(xdut.xloop.x) v(xdut.xloop.y) v(xdut.xloop.outa) v(xdut.xloop.xcore.qa) v(xdut.xloop.xcore.qb) v(xdut.xloop.xservo.gate)
 op
 let out_op = v(out)
 let vdd_op = v(vdd)
@@ -27,6 +27,7 @@ let y_v = v(xdut.xloop.y)
 let outa_v = v(xdut.xloop.outa)
 let qa_v = v(xdut.xloop.xcore.qa)
 let qb_v = v(xdut.xloop.xcore.qb)
+let gate_v = v(xdut.xloop.xservo.gate)
 let cascode_a_vds = outa_v - qa_v
 let cascode_b_vds = x_v - qb_v
 let load_vsd = vdd_op - y_v
@@ -47,7 +48,8 @@ else
   let cascode_a_vds = op1.cascode_a_vds
   let cascode_b_vds = op1.cascode_b_vds
   let load_vsd = op1.load_vsd
-  print out_error_mv x_v y_v outa_v cascode_a_vds cascode_b_vds load_vsd drift_mv
+  let actuator_gate_v = op1.gate_v
+  print out_error_mv x_v y_v outa_v cascode_a_vds cascode_b_vds load_vsd actuator_gate_v drift_mv
 end
 .endc
 .end
