@@ -89,6 +89,53 @@ combined library's parameters and wraps it in a subcircuit, because signoff
 calls every kit diode as a subcircuit. The 7.5 ohm that the junction loses is
 far below anything at OUT.
 
+Servo OTA linear range
+----------------------
+
+A single lvt pair needs about ten times its own Gm in degeneration to stay
+within 10 % of its peak Gm over +-250 mV, and every diode level costs
+headroom at 1.62 V. In OTA-alone decks at tt, one pair over three W4 L1
+diodes reached only -114 to +94 mV, and over four W2 L2 diodes its tail went
+into triode. A doublet of wide W40 L1 pairs reached +-320 mV at tt, but at
+ff_1v98_70c the junction leakage of its wide devices (about 4 pA a junction
+at 70 C) opened a dip in the middle of its Gm curve. The first cut is a
+multi-tanh doublet of W6 L0.5 lvt units, each pair 5:1 in width and over
+three diode levels, with tails of 130 pA. Alone at tt its Gm stays within
+10 % of its peak from -342 to +292 mV. At ss_1v62_0c its tails keep only
+40 mV and the range narrows to -124 to +40 mV.
+
+Servo distortion at 1 kHz
+-------------------------
+
+With the OTA's output mirrors at 2:1 the loop crossed at 78 Hz, close to the
+plan's 80 Hz, and ``thd`` gave 0.87 % at tt and 1.39 % at ss_1v62_0c (limit
+1 %), almost all second harmonic. The actuator gate carried a second harmonic
+of 6.8 % of its own fundamental. At 130 pA the tail and diode nodes of the OTA
+have poles near 1 kHz, so its degeneration fails at the signal frequency and
+the pairs work as plain pairs, with about +-60 mV of linear range, against the
+output's +-113 mV. The plan's budget of 0.03 % for the servo's share assumed
+a Gm that stays degenerated at 1 kHz, and it was wrong. More current would
+speed the nodes up, but the diode stack leaves no headroom for the larger VGS.
+
+The fix cuts Gm by six with three-unit series PMOS outputs in the OTA's
+mirrors, since the servo's harmonic at OUT scales with the loop's crossover.
+The crossover fell to 32 Hz and ``thd`` gave 0.47 % at tt, 0.63 % at
+ss_1v62_0c and 0.24 % at ff_1v98_70c. A 3 kHz copy of the deck gave 0.23 % at
+tt, so the servo's share still falls with frequency. The high-pass corner is
+therefore 30 to 43 Hz, below the plan's 80 Hz, which leaves more margin on
+the passband row and a slower power-up (963 ms at ss_1v62_0c).
+
+Where the first cut differs from the plan's figures
+---------------------------------------------------
+
+* Gain at tt is 53.4 dB, not 54 dB. The weak-inversion Y load that fixed
+  THD gives 53.0 to 53.4 dB for lengths of 8 to 11 um, and a larger M2 to
+  MN_L ratio would raise THD at ss_1v62_0c.
+* Noise at tt is 7.15 uVrms, not near 6. The level-shifter sinks (2.4 uVrms
+  a side) and the mirror inputs (2.4 uVrms a side) exceed the plan's
+  allocation of 2.9 and 2.8 uVrms for both sides together.
+* Supply current is 31.3 uA at tt, close to the plan's 32 uA.
+
 Benches
 -------
 
