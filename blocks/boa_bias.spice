@@ -11,16 +11,16 @@ xref2 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.
 xsnk_pbt PBT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdio_pbt PBT PBT VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* Y-load bias line, 2 uA into four W100 L11 load units
+* Y-load bias line, 2 uA into four W100 L16 load units
 * a 1:1 line of the load's own unit adds no more than the load's noise at Y
 xsnk_pbl1 PBL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsnk_pbl2 PBL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsnk_pbl3 PBL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsnk_pbl4 PBL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdio_pbl1 PBL PBL VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=11 ad=29 as=29 pd=200.58 ps=200.58
-xdio_pbl2 PBL PBL VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=11 ad=29 as=29 pd=200.58 ps=200.58
-xdio_pbl3 PBL PBL VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=11 ad=29 as=29 pd=200.58 ps=200.58
-xdio_pbl4 PBL PBL VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=11 ad=29 as=29 pd=200.58 ps=200.58
+xdio_pbl1 PBL PBL VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=16 ad=29 as=29 pd=200.58 ps=200.58
+xdio_pbl2 PBL PBL VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=16 ad=29 as=29 pd=200.58 ps=200.58
+xdio_pbl3 PBL PBL VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=16 ad=29 as=29 pd=200.58 ps=200.58
+xdio_pbl4 PBL PBL VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=16 ad=29 as=29 pd=200.58 ps=200.58
 
 * NMOS cascode gate, 0.5 uA
 * two W1 L20 diodes in series at four times the mirror's current density

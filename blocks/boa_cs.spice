@@ -15,12 +15,12 @@ xm2_2 Y X VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=1
 xm2_3 Y X VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xm2_4 Y X VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
-* Y load, four W100 L11 units at 0.5 uA
+* Y load, four W100 L16 units at 0.5 uA
 * weak inversion keeps the knee near 0.1 V, so Y swings linearly with 0.43 V across the load at 1.62 V
-xld1 Y PBL VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=11 ad=29 as=29 pd=200.58 ps=200.58
-xld2 Y PBL VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=11 ad=29 as=29 pd=200.58 ps=200.58
-xld3 Y PBL VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=11 ad=29 as=29 pd=200.58 ps=200.58
-xld4 Y PBL VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=11 ad=29 as=29 pd=200.58 ps=200.58
+xld1 Y PBL VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=16 ad=29 as=29 pd=200.58 ps=200.58
+xld2 Y PBL VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=16 ad=29 as=29 pd=200.58 ps=200.58
+xld3 Y PBL VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=16 ad=29 as=29 pd=200.58 ps=200.58
+xld4 Y PBL VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=16 ad=29 as=29 pd=200.58 ps=200.58
 
 * estimated wire loads
 cw_x X VSS 40f

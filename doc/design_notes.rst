@@ -27,14 +27,15 @@ Harmonic distortion at Y
 With the short Y load the ``thd`` bench gave 1.89 % at tt (limit 1 %), almost
 all of it second harmonic at Y. The load sat 0.53 V from VDD, and the short
 device's output conductance changes steeply with its source-drain voltage
-there. Longer loads of the same current density (W40 L4, W30 L4, W2 L20) made
-it worse, from 1.4 % to 9.9 %, because their knees sit higher.
+there. Longer loads in moderate or strong inversion (W40 L4, W30 L4, W2 L20)
+made it worse, from 1.4 % to 9.9 %, because their knees sit higher.
 
-The fix puts the load in weak inversion, four W100 L11 units at 0.5 uA each,
+The fix puts the load in weak inversion, four W100 units at 0.5 uA each,
 whose knee is near 0.1 V. MN_L grew to four units (I_L = 2 uA), so that M2
 copies it 1:1. The buffer went to four W40 L0.5 followers, whose lower VGS
 drops Y by 50 mV and gives the load 0.43 V at ss_1v62_0c. The ``thd`` bench
-then gave 0.05 % at tt and 0.45 % at ss_1v62_0c, with 53.4 dB at tt. The
+then gave 0.05 % at tt and 0.45 % at ss_1v62_0c, with 53.4 dB at tt and
+L = 11 um, still with the development stub in place of the servo. The
 plan's THD budget assumed the load stayed clear of its knee at every corner,
 which the short load did not.
 
@@ -122,16 +123,21 @@ mirrors, since the servo's harmonic at OUT scales with the loop's crossover.
 The crossover fell to 32 Hz and ``thd`` gave 0.47 % at tt, 0.63 % at
 ss_1v62_0c and 0.24 % at ff_1v98_70c. A 3 kHz copy of the deck gave 0.23 % at
 tt, so the servo's share still falls with frequency. The high-pass corner is
-therefore 30 to 43 Hz, below the plan's 80 Hz, which leaves more margin on
+therefore 31 to 45 Hz, below the plan's 80 Hz, which leaves more margin on
 the passband row and a slower power-up (963 ms at ss_1v62_0c).
+
+The Y load's length was then raised from 11 to 16 um to bring the gain to
+53.9 dB at tt. THD rose to 0.54 % at tt and 0.70 % at ss_1v62_0c. A length of
+20 um gave 54.2 dB and 0.74 % at ss_1v62_0c, which leaves too little THD
+margin for the corner crossings still to come.
 
 Where the first cut differs from the plan's figures
 ---------------------------------------------------
 
-* Gain at tt is 53.4 dB, not 54 dB. The weak-inversion Y load that fixed
-  THD gives 53.0 to 53.4 dB for lengths of 8 to 11 um, and a larger M2 to
-  MN_L ratio would raise THD at ss_1v62_0c.
-* Noise at tt is 7.15 uVrms, not near 6. The level-shifter sinks (2.4 uVrms
+* Gain at tt is 53.9 dB. The weak-inversion Y load sets it through its
+  length (53.0 dB at 8 um, 53.9 dB at 16 um), and each step up costs THD at
+  ss_1v62_0c.
+* Noise at tt is 7.16 uVrms, not near 6. The level-shifter sinks (2.4 uVrms
   a side) and the mirror inputs (2.4 uVrms a side) exceed the plan's
   allocation of 2.9 and 2.8 uVrms for both sides together.
 * Supply current is 31.3 uA at tt, close to the plan's 32 uA.

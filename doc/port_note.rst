@@ -37,7 +37,7 @@ reason.
      - The mirror output drives the buffer directly
      - MN_L and M2 copy the X current into Y, where M2 and a weak-inversion
        PMOS load set the voltage gain. The load runs in weak inversion
-       (W100 L11 units) so that its knee stays clear of the output swing.
+       (W100 L16 units) so that its knee stays clear of the output swing.
    * - Mirror units
      - Single devices
      - Each unit is two L20 devices in series (L = 40 um) under one cascode,

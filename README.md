@@ -48,22 +48,23 @@ tt where a row asks for them).
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
-| Midband gain at 1 kHz | 48 to 60 dB | 53.41 to 53.44 dB | all corners |
-| Passband departure, 300 Hz to 7.9 kHz | at most 3 dB | 0.20 dB worst | ff_1v98_70c |
+| Midband gain at 1 kHz | 48 to 60 dB | 53.90 to 53.93 dB | all corners |
+| Passband departure, 300 Hz to 7.9 kHz | at most 3 dB | 0.21 dB worst | ff_1v98_70c |
 | Output DC from mid-supply | at most 150 mV | 51 mV worst | tt, 30 samples |
 | CMRR at 1 kHz | at least 60 dB | 89.6 dB worst | tt, 30 samples |
-| Input-referred noise, 300 Hz to 7.9 kHz (.noise) | at most 8 uVrms | 7.15 uVrms | tt |
-| THD, 500 uVpp at 1 kHz | at most 1 % | 0.63 % worst | ss_1v62_0c |
+| Input-referred noise, 300 Hz to 7.9 kHz (.noise) | at most 8 uVrms | 7.16 uVrms | tt |
+| THD, 500 uVpp at 1 kHz | at most 1 % | 0.70 % worst | ss_1v62_0c |
 | Supply current | at most 40 uA | 31.3 uA | tt |
-| Spike train, recovered gain | 48 to 60 dB | 53.51 dB at tt, 53.47 to 53.54 dB | all corners |
+| Spike train, recovered gain | 48 to 60 dB | 54.00 dB at tt, 53.95 to 54.02 dB | all corners |
 | Servo loop phase margin | at least 60 deg | 90.2 deg worst | ss_1v62_0c |
 | Power-up settling to within 150 mV | at most 1500 ms (own row) | 963 ms worst | ss_1v62_0c |
 | Peak supply current after power-up | at most 40 uA (own row) | 31.7 uA worst | ff_1v98_70c |
 | Gain sigma over mismatch (stretch) | at most 0.5 dB | 0.16 dB | tt, 30 samples |
-| Noise (stretch) | at most 5 uVrms | 7.15 uVrms, missed | tt |
+| Noise (stretch) | at most 5 uVrms | 7.16 uVrms, missed | tt |
 
-The high-pass corner is 33 Hz at tt (30 Hz at ss_1v62_0c, 43 Hz at
-ff_1v98_70c) and the low-pass corner near 82 kHz, both from the `ac` bench.
+The high-pass corner is 35 Hz at tt (31 Hz at ss_1v62_0c, 45 Hz at
+ff_1v98_70c) and the low-pass corner near 77 kHz at tt, both from the `ac`
+bench.
 The model agreement row, the drawn core and the extracted-core runs are not
 built yet. `signoff/pending` lists them with everything else that is open.
 
