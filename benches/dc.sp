@@ -27,7 +27,7 @@ let y_v = v(xdut.xloop.y)
 let outa_v = v(xdut.xloop.outa)
 let qa_v = v(xdut.xloop.xcore.qa)
 let qb_v = v(xdut.xloop.xcore.qb)
-let gate_v = v(xdut.xloop.xservo.gate)
+let actuator_gate_v = v(xdut.xloop.xservo.gate)
 let cascode_a_vds = outa_v - qa_v
 let cascode_b_vds = x_v - qb_v
 let load_vsd = vdd_op - y_v
@@ -36,19 +36,13 @@ let load_vsd = vdd_op - y_v
 tran 10u 20m
 meas tran out_end avg v(out) from=15m to=20m
 
-* the operating point vectors stay in the first plot
-let drift_mv = abs(out_end - op1.out_op) * 1000
+* report from the operating point's own plot
+setplot op1
+let drift_mv = abs(tran1.out_end - out_op) * 1000
 if drift_mv > 5
   echo "operating point failed: OUT drifts from it"
 else
-  let out_error_mv = abs(op1.out_op - op1.vdd_op / 2) * 1000
-  let x_v = op1.x_v
-  let y_v = op1.y_v
-  let outa_v = op1.outa_v
-  let cascode_a_vds = op1.cascode_a_vds
-  let cascode_b_vds = op1.cascode_b_vds
-  let load_vsd = op1.load_vsd
-  let actuator_gate_v = op1.gate_v
+  let out_error_mv = abs(out_op - vdd_op / 2) * 1000
   print out_error_mv x_v y_v outa_v cascode_a_vds cascode_b_vds load_vsd actuator_gate_v drift_mv
 end
 .endc

@@ -30,13 +30,10 @@ def logical_lines(text):
     return lines
 
 
-def check(path, own_cells):
+def check(path, lines, own_cells):
     """Return the rule breaks of one netlist file."""
     errors = []
-    with open(path) as handle:
-        lines = logical_lines(handle.read())
-    subckts = [line.split()[1] for line in lines if line.lower().startswith(".subckt")]
-    if not subckts:
+    if not any(line.lower().startswith(".subckt") for line in lines):
         errors.append("%s: no subcircuit" % path)
     for line in lines:
         words = line.split()
@@ -66,21 +63,21 @@ def check(path, own_cells):
             missing = [key for key in MOS_PARAMETERS if key not in lowered]
             if missing:
                 errors.append("%s: %s lacks %s" % (path, words[0], " ".join(missing)))
-    return errors, subckts
+    return errors
 
 
 def main(paths):
-    own_cells = set()
+    netlists = {}
     for path in paths:
         with open(path) as handle:
-            for line in logical_lines(handle.read()):
-                if line.lower().startswith(".subckt"):
-                    own_cells.add(line.split()[1])
+            netlists[path] = logical_lines(handle.read())
+    own_cells = {line.split()[1] for lines in netlists.values()
+                 for line in lines if line.lower().startswith(".subckt")}
     errors = []
-    for path in paths:
-        found, subckts = check(path, own_cells)
+    for path, lines in netlists.items():
+        found = check(path, lines, own_cells)
         errors += found
-        print("check_blocks: %s, %d subcircuit(s), %d problem(s)" % (path, len(subckts), len(found)))
+        print("check_blocks: %s, %d problem(s)" % (path, len(found)))
     for error in errors:
         print("check_blocks: " + error)
     return 1 if errors or not paths else 0
