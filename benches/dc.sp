@@ -18,15 +18,15 @@ cadc OUT 0 2p
 
 .control
 set num_threads=1
-save v(out) v(vdd) v(xdut.xloop.x) v(xdut.xloop.y) v(xdut.xloop.outa) v(xdut.xloop.xcore.qa) v(xdut.xloop.xcore.qb) v(xdut.xloop.xservo.gate)
+save v(out) v(vdd) v(xdut.xloop.x) v(xdut.xloop.y) v(xdut.xloop.outa) v(xdut.xloop.xcore.oa1_t) v(xdut.xloop.xcore.ob1_t) v(xdut.xloop.xservo.gate)
 op
 let out_op = v(out)
 let vdd_op = v(vdd)
 let x_v = v(xdut.xloop.x)
 let y_v = v(xdut.xloop.y)
 let outa_v = v(xdut.xloop.outa)
-let qa_v = v(xdut.xloop.xcore.qa)
-let qb_v = v(xdut.xloop.xcore.qb)
+let qa_v = v(xdut.xloop.xcore.oa1_t)
+let qb_v = v(xdut.xloop.xcore.ob1_t)
 let actuator_gate_v = v(xdut.xloop.xservo.gate)
 let cascode_a_vds = outa_v - qa_v
 let cascode_b_vds = x_v - qb_v

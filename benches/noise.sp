@@ -30,6 +30,9 @@ else
   let irn_uv = inoise_total * 1e6
   let onoise_uv = onoise_total * 1e6
   print irn_uv onoise_uv
+
+  * write every device's share for the group breakdown
+  print all > noise_contributions.txt
 end
 .endc
 .end

@@ -1,22 +1,45 @@
 * boa_bias bias distribution
-.subckt boa_bias VDD VSS IBIAS PBT PBL NCAS PCAS ISRV
+.subckt boa_bias VDD VSS IBIAS PBT PBL NCAS PCAS ISRV PACT
 
 * reference diode, 1 uA from IBIAS in two 0.5 uA units
-* W4 L20 units keep every NMOS sink in strong inversion and quiet
-xref1 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xref2 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Each unit is four W4 L20 devices in series (L 80). Every NMOS sink on IBIAS
+* uses the same unit, which halves its gm and quarters its flicker against a
+* single L 20 device, so the level-shifter sinks add little noise.
+xref1_4 IBIAS IBIAS ref1_3 VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xref1_3 ref1_3 IBIAS ref1_2 VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xref1_2 ref1_2 IBIAS ref1_1 VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xref1_1 ref1_1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xref2_4 IBIAS IBIAS ref2_3 VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xref2_3 ref2_3 IBIAS ref2_2 VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xref2_2 ref2_2 IBIAS ref2_1 VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xref2_1 ref2_1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * tail bias line, 0.5 uA into a PMOS unit diode
 * W8 L4 unit sits near moderate inversion so the tail keeps its knee below 0.15 V
-xsnk_pbt PBT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsnk_pbt_4 PBT IBIAS pbt_3 VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsnk_pbt_3 pbt_3 IBIAS pbt_2 VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsnk_pbt_2 pbt_2 IBIAS pbt_1 VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsnk_pbt_1 pbt_1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdio_pbt PBT PBT VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Y-load bias line, 2 uA into four W100 L16 load units
 * a 1:1 line of the load's own unit adds no more than the load's noise at Y
-xsnk_pbl1 PBL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsnk_pbl2 PBL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsnk_pbl3 PBL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsnk_pbl4 PBL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsnk_pbl1_4 PBL IBIAS pbl1_3 VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsnk_pbl1_3 pbl1_3 IBIAS pbl1_2 VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsnk_pbl1_2 pbl1_2 IBIAS pbl1_1 VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsnk_pbl1_1 pbl1_1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsnk_pbl2_4 PBL IBIAS pbl2_3 VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsnk_pbl2_3 pbl2_3 IBIAS pbl2_2 VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsnk_pbl2_2 pbl2_2 IBIAS pbl2_1 VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsnk_pbl2_1 pbl2_1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsnk_pbl3_4 PBL IBIAS pbl3_3 VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsnk_pbl3_3 pbl3_3 IBIAS pbl3_2 VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsnk_pbl3_2 pbl3_2 IBIAS pbl3_1 VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsnk_pbl3_1 pbl3_1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsnk_pbl4_4 PBL IBIAS pbl4_3 VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsnk_pbl4_3 pbl4_3 IBIAS pbl4_2 VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsnk_pbl4_2 pbl4_2 IBIAS pbl4_1 VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsnk_pbl4_1 pbl4_1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdio_pbl1 PBL PBL VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=16 ad=29 as=29 pd=200.58 ps=200.58
 xdio_pbl2 PBL PBL VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=16 ad=29 as=29 pd=200.58 ps=200.58
 xdio_pbl3 PBL PBL VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=16 ad=29 as=29 pd=200.58 ps=200.58
@@ -24,14 +47,17 @@ xdio_pbl4 PBL PBL VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=16 ad=29 as=29 pd=200.
 
 * NMOS cascode gate, 0.5 uA
 * two W1 L20 diodes in series at four times the mirror's current density
-* put NCAS one cascode VGS plus the L 40 mirror's overdrive above VSS
+* put NCAS one cascode VGS plus the L 80 mirror's overdrive above VSS
 xsrc_ncas NCAS PBT VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdio_ncas1 NCAS NCAS NCAS1 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdio_ncas2 NCAS1 NCAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PMOS cascode gate for the low-voltage fold, 0.5 uA
 * weak W2 L10 diode leaves about 0.2 V across the fold devices
-xsnk_pcas PCAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsnk_pcas_4 PCAS IBIAS pcas_3 VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsnk_pcas_3 pcas_3 IBIAS pcas_2 VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsnk_pcas_2 pcas_2 IBIAS pcas_1 VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsnk_pcas_1 pcas_1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdio_pcas PCAS PCAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * servo bias, about 0.1 uA
@@ -42,6 +68,12 @@ xsrv3 srv3 PBT srv2 VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58
 xsrv4 srv4 PBT srv3 VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xsrv5 ISRV PBT srv4 VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
+* servo replica current, 0.5 uA sunk from the actuator replica on PACT
+xsnk_irep_4 PACT IBIAS irep_3 VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsnk_irep_3 irep_3 IBIAS irep_2 VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsnk_irep_2 irep_2 IBIAS irep_1 VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsnk_irep_1 irep_1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * estimated wire loads
 cw_ibias IBIAS VSS 20f
 cw_pbt PBT VSS 15f
@@ -49,5 +81,6 @@ cw_pbl PBL VSS 10f
 cw_ncas NCAS VSS 15f
 cw_pcas PCAS VSS 10f
 cw_isrv ISRV VSS 10f
+cw_pact PACT VSS 10f
 
 .ends boa_bias
