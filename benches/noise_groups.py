@@ -7,12 +7,14 @@ import re
 import sys
 
 # device groups, by block and instance prefix, first match wins
+# An extracted core loses its device names, so its devices fall into core.
 GROUPS = [
     ("ls_followers", "xls", "xf"),
     ("ls_sinks", "xls", "xs"),
     ("pair", "xcore", "xp"),
     ("mirror_inputs", "xcore", ("xmia", "xmib", "xcia", "xcib")),
     ("mirror_outputs", "xcore", ("xmo", "xco")),
+    ("core", "xcore", ""),
     ("fold", "xfold", ("xfa", "xfb", "xfc")),
     ("tail", "xfold", "xt"),
     ("y_load", "xcs", "xld"),

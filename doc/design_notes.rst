@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry records a design failure met while the first cut was built, its
+Each entry records a design failure met while the channel was built, its
 cause and the fix. Figures name the run that gave them. Runs marked
 ``signoff sim`` are ``signoff sim signoff/channel.toml BENCH --corner tt
 --samples 0`` unless another corner is named.
@@ -131,16 +131,191 @@ The Y load's length was then raised from 11 to 16 um to bring the gain to
 20 um gave 54.2 dB and 0.74 % at ss_1v62_0c, which leaves too little THD
 margin for the corner crossings still to come.
 
-Where the first cut differs from the plan's figures
----------------------------------------------------
+Distortion under mismatch at the slow corner
+--------------------------------------------
 
-* Gain at tt is 53.9 dB. The weak-inversion Y load sets it through its
-  length (53.0 dB at 8 um, 53.9 dB at 16 um), and each step up costs THD at
-  ss_1v62_0c.
-* Noise at tt is 7.16 uVrms, not near 6. The level-shifter sinks (2.4 uVrms
-  a side) and the mirror inputs (2.4 uVrms a side) exceed the plan's
-  allocation of 2.9 and 2.8 uVrms for both sides together.
-* Supply current is 31.3 uA at tt, close to the plan's 32 uA.
+``thd`` at ss_1v62_0c with 30 mismatch samples reached 1.13 % on one
+sample, against 0.70 % without mismatch. Two causes added up.
+
+The servo OTA was the larger one. In a development deck that drove the OTA
+alone with +-125 mV at OUT and held its output at the actuator gate's
+working voltage, the multi-tanh doublet gave HD2 of 0.35 % at 10 Hz, 1.1 %
+at 100 Hz and 19 % at 1 kHz at tt (28 % at ss_1v62_0c). The weak one-unit
+branches of each 5:1 pair are slow at about 22 pA, so the two pairs no
+longer cancel each other's even harmonics at 1 kHz. The servo's share at
+OUT is about the loop crossover over the signal frequency times this
+figure, which made it 0.35 % of the 0.54 % at tt. The doublet's offset was
+also large (sigma 19 mV at OUT at ss_1v62_0c), because its load and mirror
+mismatch refers to the input multiplied by the degeneration.
+
+The Y load was the other. With OUT at mid-supply, the load keeps 0.43 V at
+ss_1v62_0c, and a development sweep of VREF showed THD rising from 0.42 %
+to 1.46 % as OUT rose by 120 mV.
+
+The fixes:
+
+* The buffer is now sixteen W40 L0.5 units at 0.5 uA. Its VGS at
+  ss_1v62_0c falls from 0.375 V to 0.306 V, so the load keeps 0.50 V.
+* The servo OTA is one symmetric lvt pair, three W4 L1 units a side over
+  one diode level, with a 16:1 division in its output stacks. Alone it
+  gives HD2 of 4 to 8 % and HD3 of 1.5 to 3 % at 1 kHz at the three
+  corners, and Gm of 73 to 77 pS. The loop crosses at 23 to 33 Hz.
+* The symmetric OTA delivers only about 10 pA at full drive, a quarter of
+  the doublet's, so a gate that starts at VDD would take over 2 s to come
+  down. The integrator capacitor now returns to PACT, the drain of one
+  actuator branch run as a diode at 0.5 uA. The gate then starts within
+  tens of millivolts of its working point, and ``powerup`` settles in 355
+  to 553 ms over the three corners (963 ms before).
+
+``signoff run signoff/channel.toml`` then gave THD of 0.03 % at tt, 0.25 %
+at ss_1v62_0c and 0.07 % at ff_1v98_70c, and 0.20 to 0.32 % over 30 samples
+at ss_1v62_0c (row ``thd_mismatch_ss``). OUT lies within 16 mV of
+mid-supply on every sample at tt (51 mV before).
+
+Two side effects remain. The larger follower adds about 0.4 pF of
+gate-drain capacitance at Y, so f_high falls from 77 kHz to 38 kHz at tt.
+The OTA's inner poles lag the loop a little at a few hundred hertz, so the
+gain peaks 0.3 dB above the 1 kHz gain near 300 Hz. Both stay far inside
+the passband row.
+
+Noise attempt at the stretch row
+--------------------------------
+
+The stretch row asks for 5 uVrms. The noise bench now writes every
+device's contribution, and ``benches/noise_groups.py`` sums them by device
+group, so ``signoff sim signoff/channel.toml noise --corner tt`` prints the
+breakdown below. The first column comes from the same script run on the
+``.noise`` output of the previous channel (commit d000a1d), the second from
+the schematic channel after the changes listed below it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group (both sides)
+     - Before, uVrms
+     - After, uVrms
+   * - input pair
+     - 3.12
+     - 3.13
+   * - mirror input units
+     - 3.40
+     - 2.49
+   * - level-shifter followers
+     - 2.66
+     - 2.30
+   * - fold
+     - 1.81
+     - 1.82
+   * - second stage (MN_L, M2)
+     - 1.44
+     - 1.45
+   * - level-shifter sinks
+     - 3.40
+     - 1.18
+   * - mirror output units
+     - 1.53
+     - 1.13
+   * - servo
+     - 0.42
+     - 0.88
+   * - Y load and its bias line
+     - 1.19
+     - 0.77
+   * - bias reference and other lines
+     - 1.40
+     - 0.14
+   * - total
+     - 7.16
+     - 5.54
+
+The changes, each within the supply current's budget:
+
+* Every NMOS unit on IBIAS (reference, level-shifter sinks, Y-load line,
+  buffer sink, cascode lines) is four W4 L20 devices in series. The sinks'
+  gm halves and their flicker current falls four times.
+* The level shifters run at 3 uA a side instead of 2 uA, which raises the
+  followers' gm.
+* Each mirror unit is four W12 L20 devices in series (L 80) at the same
+  W/L, which halves the mirror flicker with no loss of headroom.
+
+Supply current rose from 31.3 to 33.3 uA at tt. The stretch row stays out
+of reach at 5.54 uVrms. The thermal noise of the pair, the mirror inputs
+and the followers alone adds up to about 4.6 uVrms, and each of them falls
+only with more current in the 1:5 core or the level shifters. A pair of
+twice the width was tried in a development run and gave 5.34 uVrms, which
+does not repay the doubled core. Over the corner crossings below, the
+noise spans 5.07 to 6.24 uVrms.
+
+Corner crossings
+----------------
+
+Every channel bench was run once at the crossings that the
+specification's ranges allow, from a configuration that adds these corners
+to ``signoff/channel.toml`` (``tests/crossings.toml``), with ``make crossings``,
+which runs::
+
+    signoff sim tests/crossings.toml ac dc cmrr thd stability function powerup supply noise --corner CORNERS --samples 0
+
+The corners are tt, ss, ff, sf and fs at 1.62 and 1.98 V and at 0 and
+70 C, with the passives high for ss, low for ff and typical otherwise, plus
+ss at 1.62 V and 0 C with the passives low and ff at 1.62 V and 70 C with
+the passives high. Every row held at every crossing, on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Worst over the 20 crossings
+     - Where
+   * - gain_1k_db
+     - 53.71 to 54.35
+     - fs_1v62_70c, sf_1v98_0c
+   * - passband_dev_db
+     - 0.33
+     - ss_1v62_0c, passives low
+   * - thd_pct
+     - 0.29
+     - fs_1v62_0c
+   * - phase_margin_deg
+     - 85.8
+     - ff_1v98_0c
+   * - settle_ms
+     - 558
+     - ss_1v62_0c, passives low
+   * - spike_gain_db
+     - 53.66 to 54.25
+     - fs_1v62_70c, sf_1v98_0c
+   * - irn_uv
+     - 6.24
+     - ss_1v62_70c
+   * - idd_ua
+     - 33.5
+     - fs_1v98_70c
+   * - side-A cascode VDS
+     - 0.185 V
+     - sf_1v62_0c
+
+The same configuration ran ``thd``, ``dc`` and ``cmrr`` with 30 mismatch
+samples at fs_1v62_0c, sf_1v62_0c, ss_1v62_0c with the passives low,
+ff_1v62_70c and ss_1v98_70c. The worst THD was 0.37 % (fs_1v62_0c), the
+worst output offset 22 mV (ss_1v98_70c) and the least CMRR 80.4 dB
+(fs_1v62_0c). No block stopped working or missed a row, so no crossing
+became a row of its own.
+
+Where the channel differs from the plan's figures
+-------------------------------------------------
+
+* Gain at tt is 54.0 dB. The weak-inversion Y load sets it through its
+  length (53.0 dB at 8 um, 53.9 dB at 16 um with the first buffer), and
+  each step up costs THD at ss_1v62_0c.
+* Noise at tt is 5.54 uVrms, close to the plan's 5.5 uVrms, but with a
+  different split (see the noise attempt above). The first cut gave
+  7.16 uVrms.
+* Supply current is 33.3 uA at tt, against the plan's 32 uA, because the
+  level shifters run at 3 uA a side and the servo's replica line takes
+  0.5 uA.
+* The high-pass corner is 23 to 32 Hz over the three corners, below the
+  plan's 80 Hz, because the servo's share of THD scales with it.
 
 Benches
 -------

@@ -32,7 +32,9 @@ reason.
      - Node X is loaded by the diode-connected MN_L of a common-source second
        stage, and a subthreshold gm-C servo compares OUT with VREF and feeds
        X through a PMOS actuator. The servo holds every DC level, removes the
-       offset without trim and sets the high-pass corner.
+       offset without trim and sets the high-pass corner. Its integrator
+       returns to a replica of one actuator branch, so that the loop starts
+       near its working point at power-up.
    * - Second stage
      - The mirror output drives the buffer directly
      - MN_L and M2 copy the X current into Y, where M2 and a weak-inversion
@@ -40,8 +42,10 @@ reason.
        (W100 L16 units) so that its knee stays clear of the output swing.
    * - Mirror units
      - Single devices
-     - Each unit is two L20 devices in series (L = 40 um) under one cascode,
-       because mirror flicker in strong inversion depends on length alone.
+     - Each unit is four L20 devices in series (L = 80 um) under its own
+       cascode, because mirror flicker in strong inversion depends on
+       length alone. The bank is drawn common-centroid with dummies
+       (``doc/layout.rst``).
    * - Fold and tail
      - Folded cascode at the output mirror (section 2.2)
      - A PMOS tail and a 1:1 PMOS fold mirror with a low-voltage cascode
@@ -51,9 +55,10 @@ reason.
      - Source followers and class-AB buffers that shifted the DC level or
        lacked headroom (section 2.2.4, figure 2.5)
      - A class-A nfet_01v8_lvt source follower in its own p-well inside a
-       deep n-well, with the body tied to OUT. With no body effect its VGS
-       stays near 0.32 V and its gain near 0.97, into a 2 pF ADC sampling
-       capacitor.
+       deep n-well, with the body tied to OUT, at 0.5 uA. With no body
+       effect and a wide device its VGS stays near 0.31 V at 1.62 V and
+       0 C, which leaves the second stage's load its headroom, and its gain
+       near 0.97, into a 2 pF ADC sampling capacitor.
    * - Bias
      - Bias voltages from outside the amplifier
      - ``boa_bias`` makes every bias line from one 1 uA current at IBIAS.

@@ -6,7 +6,8 @@ drives a 2 pF ADC sampling capacitor with 54 dB of nominal midband gain, from
 a 1.62 to 1.98 V supply at 0 to 70 C. The gain comes from ratioed cascode
 current mirrors (1:5) and one common-source stage. A subthreshold gm-C servo
 holds the high-impedance node X, and with it every DC level, so the channel
-needs no input capacitor and no trim.
+needs no input capacitor and no trim. The matched core (the input pair and
+its mirror bank) is drawn in Magic and runs extracted in every bench.
 
 ```
  INP -[LS]- LSP -+  PMOS pair, 1:5 high-swing cascode       +- fold mirror (1:1, low-voltage cascode) -+
@@ -15,7 +16,7 @@ needs no input capacitor and no trim.
                                                                                                             |
       X -[MN_L diode, M2 common source, weak-inversion PMOS load (boa_cs)]- Y -[lvt follower, body on OUT (boa_buf)]- OUT -- 2 pF
       ^                                                                                                              |
-      +---- PMOS actuator <- 20 pF MIM to VDD <- wide-range lvt OTA (VREF +, OUT -) (boa_servo) ---------------------+
+      +---- PMOS actuator <- 20 pF MIM to PACT <- symmetric lvt OTA, 16:1 output (VREF +, OUT -) (boa_servo) --------+
 ```
 
 ## Ports
@@ -33,40 +34,50 @@ needs no input capacitor and no trim.
 | Folder | Contents |
 |---|---|
 | `blocks/` | the seven leaf cells, one hand-written subcircuit a file |
+| `layout/` | `boa_core.tcl`, the Magic script that draws the matched core, and `plot_core.py`, which draws its picture |
 | `top/` | `boa_channel.spice`, which wires the leaves (and `boa_channel_loop`, the same channel with the servo's sense input on its own port for the loop-gain bench) |
 | `benches/` | one ngspice deck a bench, and the electrode model |
-| `signoff/` | `channel.toml`, the copy of the locked limits, `pending` and the p-well junction model bridge |
-| `doc/` | `design_review.rst`, `port_note.rst`, `design_notes.rst` |
-| `tests/` | netlist rules and their cases, the spike-train generator and its output |
+| `signoff/` | `channel.toml` (the channel), `core.toml` (the drawn core), the copy of the locked limits, `pending` and the p-well junction model bridge |
+| `doc/` | `design_review.rst`, `port_note.rst`, `design_notes.rst`, `layout.rst` and the core's picture |
+| `tests/` | netlist rules and their cases, the noise breakdown's cases, the spike-train generator and its output, the planted faults and `crossings.toml` |
 
 ## Results
 
-Every figure below comes from the schematic blocks, since the matched core
-is not drawn yet. The run is `signoff run signoff/channel.toml` (whole: the
-corners tt, ss_1v62_0c and ff_1v98_70c, and 30 fixed-seed mismatch samples at
-tt where a row asks for them).
+The matched core `boa_core` is drawn and extracted (capacitance only), and
+every channel bench runs with it. The other six blocks are schematics with
+estimated wire loads, so signoff labels the channel's figures "schematic".
+The runs are `signoff run signoff/channel.toml` and `signoff run
+signoff/core.toml` (whole: the corners tt, ss_1v62_0c and ff_1v98_70c, and 30
+fixed-seed mismatch samples at tt where a row asks for them, at ss_1v62_0c for
+`thd_mismatch_ss`).
 
-| Row | Limit | Result | Where |
-|---|---|---|---|
-| Midband gain at 1 kHz | 48 to 60 dB | 53.90 to 53.93 dB | all corners |
-| Passband departure, 300 Hz to 7.9 kHz | at most 3 dB | 0.21 dB worst | ff_1v98_70c |
-| Output DC from mid-supply | at most 150 mV | 51 mV worst | tt, 30 samples |
-| CMRR at 1 kHz | at least 60 dB | 89.6 dB worst | tt, 30 samples |
-| Input-referred noise, 300 Hz to 7.9 kHz (.noise) | at most 8 uVrms | 7.16 uVrms | tt |
-| THD, 500 uVpp at 1 kHz | at most 1 % | 0.70 % worst | ss_1v62_0c |
-| Supply current | at most 40 uA | 31.3 uA | tt |
-| Spike train, recovered gain | 48 to 60 dB | 54.00 dB at tt, 53.95 to 54.02 dB | all corners |
-| Servo loop phase margin | at least 60 deg | 90.2 deg worst | ss_1v62_0c |
-| Power-up settling to within 150 mV | at most 1500 ms (own row) | 963 ms worst | ss_1v62_0c |
-| Peak supply current after power-up | at most 40 uA (own row) | 31.7 uA worst | ff_1v98_70c |
-| Gain sigma over mismatch (stretch) | at most 0.5 dB | 0.16 dB | tt, 30 samples |
-| Noise (stretch) | at most 5 uVrms | 7.16 uVrms, missed | tt |
+| Row | Limit | Result | Where | Source |
+|---|---|---|---|---|
+| Midband gain at 1 kHz | 48 to 60 dB | 53.95 to 54.06 dB | all corners | extracted core |
+| Passband departure, 300 Hz to 7.9 kHz | at most 3 dB | 0.31 dB worst | ff_1v98_70c | extracted core |
+| Output DC from mid-supply | at most 150 mV | 11.8 mV worst | tt, 30 samples | extracted core |
+| CMRR at 1 kHz | at least 60 dB | 88.2 dB worst | tt, 30 samples | extracted core |
+| Input-referred noise, 300 Hz to 7.9 kHz (.noise) | at most 8 uVrms | 5.54 uVrms | tt | extracted core |
+| THD, 500 uVpp at 1 kHz | at most 1 % | 0.25 % worst | ss_1v62_0c | extracted core |
+| THD under mismatch (own row) | at most 1 % | 0.30 % worst | ss_1v62_0c, 30 samples | extracted core |
+| Supply current | at most 40 uA | 33.3 uA | tt | extracted core |
+| Spike train, recovered gain | 48 to 60 dB | 53.93 dB at tt, 53.90 to 53.97 dB | all corners | extracted core |
+| Servo loop phase margin | at least 60 deg | 86.2 deg worst | ff_1v98_70c | extracted core |
+| Power-up settling to within 150 mV (own row) | at most 1500 ms | 553 ms worst | ss_1v62_0c | extracted core |
+| Peak supply current after power-up (own row) | at most 40 uA | 33.5 uA worst | ff_1v98_70c | extracted core |
+| Gain sigma over mismatch (stretch) | at most 0.5 dB | 0.11 dB | tt, 30 samples | extracted core |
+| Noise (stretch) | at most 5 uVrms | 5.54 uVrms, missed | tt | extracted core |
+| Core mirror gain (own row, `core.toml`) | 4.75 to 5.25 | 4.98 to 5.00 | all corners | extracted core alone |
+| Core DRC and LVS (`core.toml`) | clean, match | clean, match | | layout |
+| Core area (reported only) | | 28,039 um2 (248.5 x 112.8 um) | | layout |
 
-The high-pass corner is 35 Hz at tt (31 Hz at ss_1v62_0c, 45 Hz at
-ff_1v98_70c) and the low-pass corner near 77 kHz at tt, both from the `ac`
-bench.
-The model agreement row, the drawn core and the extracted-core runs are not
-built yet. `signoff/pending` lists them with everything else that is open.
+The high-pass corner is 27 Hz at tt (23 Hz at ss_1v62_0c, 32 Hz at
+ff_1v98_70c) and the low-pass corner 38 kHz at tt, both from the `ac` bench.
+`make crossings` runs every bench at 20 more corners (every process corner at
+both supply ends and both temperatures, and the passives at their other
+extreme); `doc/design_notes.rst` has its results. The model agreement row and
+the datasheet are not built yet. `signoff/pending` lists them with everything
+else that is open.
 
 ## Sign-off
 
@@ -79,16 +90,20 @@ is SIGNOFF OPEN.
 
 ## Use
 
-You need ngspice 45, the sky130A kit under `$PDK_ROOT`, Python 3, make and
-`signoff`.
+You need ngspice 45, Magic, Netgen, KLayout, the sky130A kit under
+`$PDK_ROOT`, Python 3, make and `signoff`.
 
 - `make sim` runs the spike train through the channel at tt and prints the
   recovered spike gain (`spike_gain_db`).
-- `make test` runs the netlist rules, checks the generated spike train and
-  runs `signoff run signoff/channel.toml` whole, as CI does.
+- `make layout` builds the matched core from `layout/boa_core.tcl` into
+  `build/layout/`, and `make layout-plot` redraws `doc/boa_core_layout.png`.
+- `make test` runs the netlist rules and the script cases, checks the
+  generated spike train, builds the layout and runs `signoff run
+  signoff/core.toml` and `signoff run signoff/channel.toml` whole, as CI does.
+- `make crossings` runs every bench at the corner crossings, outside CI.
 - `signoff sim signoff/channel.toml BENCH --corner tt --samples 0` runs one
   bench at one corner while you work.
 
 `.ci/run` installs the packages that the tests use, runs `make test` with an
 empty HOME, prints `signoff/pending` and ends with a line `N passed, N
-failed`. A whole run took 31 s on 8 cores here.
+failed`. A whole run took about 3 minutes on 8 cores here.
