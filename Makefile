@@ -44,3 +44,57 @@ CROSSINGS := tt_1v62_0c,tt_1v62_70c,tt_1v98_0c,tt_1v98_70c,ss_1v62_70c,ss_1v98_0
 crossings: layout
 	$(SIGNOFF) sim tests/crossings.toml ac dc cmrr thd stability function powerup supply noise --corner $(CROSSINGS) --samples 0 --out build/crossings/nominal
 	$(SIGNOFF) sim tests/crossings.toml thd dc cmrr --corner fs_1v62_0c,sf_1v62_0c,ss_1v62_0c_rclow,ff_1v62_70c,ss_1v98_70c --samples 30 --out build/crossings/mismatch
+
+.PHONY: model-test spikes-model linearity thd-points plot-linearity plot-spikes
+
+# real-number channel model against its equations
+model-test:
+	sh model/test_model.sh
+
+# one-second spike train through the model, noisy and noiseless
+spikes-model:
+	python3 model/run_spikes.py
+
+# 1 kHz amplitude sweep of the model up to 1 % THD
+linearity:
+	python3 model/run_linearity.py
+
+# transistor THD at five amplitudes, for the linearity plot
+# The larger amplitudes miss the THD row, so signoff sim exits 1 there;
+# thd_points.py then requires all ten points.
+thd-points: layout
+	$(SIGNOFF) sim $(CONFIG) thd --corner tt,ss_1v62_0c --at amp=50u,125u,250u,500u,1m --samples 0 --out build/model/thd_points; test $$? -le 1
+	python3 model/thd_points.py build/model/thd_points/spec/values.csv build/model/thd_transistor.csv 10
+
+plot-linearity: linearity thd-points
+	python3 model/plot_linearity.py
+
+plot-spikes: spikes-model
+	python3 model/plot_spikes.py
+
+.PHONY: datasheet-figures plots
+
+DATASHEET := build/datasheet
+DATASHEET_CONFIG := tests/curves.toml
+DATASHEET_CORNERS := tt,ss_1v62_0c,ff_1v98_70c
+DATASHEET_CORES ?= 3
+
+# electrode DC offsets, -20 to 20 mV in 1 mV steps: 41 ac runs a corner
+DATASHEET_OFFSETS = $(shell python3 -c "print(','.join('%.3f' % (step / 1000) for step in range(-20, 21)))")
+
+# datasheet figures at the three corners, outside CI
+# NEF = irn * sqrt(2 * I_total / (pi * U_T * 4 k T * BW)), in benches/curves/datasheet_figures.py
+# The offset sweep runs past the channel's range, where the ac bench prints nothing and
+# signoff sim exits 1, so exit 1 passes there; datasheet_figures.py then accepts a run
+# only with its figures or with the bench's own failed operating point line.
+datasheet-figures: layout
+	rm -f $(DATASHEET)/figures.txt
+	$(SIGNOFF) sim $(DATASHEET_CONFIG) psrr overload gain_curve noise_curve supply --corner $(DATASHEET_CORNERS) --samples 0 -j $(DATASHEET_CORES) --out $(DATASHEET)/benches
+	$(SIGNOFF) sim $(DATASHEET_CONFIG) ac --corner $(DATASHEET_CORNERS) --samples 0 -j $(DATASHEET_CORES) --at offset=$(DATASHEET_OFFSETS) --out $(DATASHEET)/offset; test $$? -le 1
+	python3 benches/curves/datasheet_figures.py $(DATASHEET)/benches $(DATASHEET)/offset $(DATASHEET)/figures.txt $(DATASHEET_CORNERS)
+
+# gain and noise curves drawn into doc/
+plots: layout
+	$(SIGNOFF) sim $(DATASHEET_CONFIG) gain_curve noise_curve --corner $(DATASHEET_CORNERS) --samples 0 -j $(DATASHEET_CORES) --out $(DATASHEET)/curves
+	python3 doc/plots/plot_gain.py $(DATASHEET)/curves doc/plot_gain.png
+	python3 doc/plots/plot_noise.py $(DATASHEET)/curves doc/plot_noise.png

@@ -9,8 +9,10 @@ ibias VDD IBIAS 1u
 rvref VCM VREF 10k
 
 * 250 uV differential amplitude, split over the two electrodes
-vsp TP VCM dc 0 sin(0 125u 1k)
-vsn TN VCM dc 0 sin(0 -125u 1k)
+* The amplitude of each side (amp) can be swept for the datasheet's THD curve.
+.param amp=125u
+vsp TP VCM dc 0 sin(0 {amp} 1k)
+vsn TN VCM dc 0 sin(0 {-amp} 1k)
 xep INP TP boa_electrode
 xen INN TN boa_electrode
 

@@ -259,7 +259,8 @@ which runs::
 The corners are tt, ss, ff, sf and fs at 1.62 and 1.98 V and at 0 and
 70 C, with the passives high for ss, low for ff and typical otherwise, plus
 ss at 1.62 V and 0 C with the passives low and ff at 1.62 V and 70 C with
-the passives high. Every row held at every crossing, on the schematic:
+the passives high. Every row held at every crossing, with the extracted
+core:
 
 .. list-table::
    :header-rows: 1
@@ -297,10 +298,24 @@ the passives high. Every row held at every crossing, on the schematic:
 
 The same configuration ran ``thd``, ``dc`` and ``cmrr`` with 30 mismatch
 samples at fs_1v62_0c, sf_1v62_0c, ss_1v62_0c with the passives low,
-ff_1v62_70c and ss_1v98_70c. The worst THD was 0.37 % (fs_1v62_0c), the
-worst output offset 22 mV (ss_1v98_70c) and the least CMRR 80.4 dB
+ff_1v62_70c and ss_1v98_70c. The worst THD was 0.35 % (fs_1v62_0c), the
+worst output offset 16.3 mV (sf_1v62_0c) and the least CMRR 79.8 dB
 (fs_1v62_0c). No block stopped working or missed a row, so no crossing
-became a row of its own.
+became a row of its own. The same runs on the schematic core, before the
+core was drawn, gave a THD of 0.37 %, an output offset of 22 mV and a CMRR
+of 80.4 dB at worst.
+
+Model fault and the high-pass row
+---------------------------------
+
+The planted fault that cuts the integrator's MIM units to a tenth of their
+width first met a row of 150 Hz on the model's high-pass corner, the plan's
+limit, and was not caught: the corner rose only from 23 to 33 Hz to 75 to
+97 Hz. The actuator's gate, 1280 um2 of PMOS, adds about 8 pF to the
+integrator node, so the node's capacitance falls by about three, not ten.
+The row now holds the corner at 60 Hz, about twice the design's 23 to
+33 Hz. The servo's share of THD at 1 kHz scales with the corner, and at
+60 Hz the 300 Hz point still lies within 0.2 dB of the 1 kHz gain.
 
 Where the channel differs from the plan's figures
 -------------------------------------------------

@@ -134,15 +134,18 @@ blocks as schematics) or from ``signoff sim signoff/channel.toml BENCH
      - The low-pass corner is set by parasitics, and an ADC folds the
        output noise above 7.9 kHz into band.
      - moderate
-     - f_high and the output noise to 100 kHz are to be given in the
-       datasheet. A defined band limit is later work.
-     - Open: the datasheet is not written yet. ``ac`` prints f_high (38 kHz
-       at tt).
+     - f_high and the output noise to 100 kHz are given in the datasheet,
+       with advice on an anti-alias filter. A defined band limit is later
+       work.
+     - ``make datasheet-figures``: f_high 34.6 to 39.3 kHz, output noise to
+       100 kHz 6.1 to 7.2 mVrms (12.2 to 14.2 uVrms at the input), in
+       ``doc/datasheet.rst``.
    * - F4
      - The actuator covers only about +-8 mV of electrode DC offset, and
        recovery after power-up or an overload takes up to about a second.
      - moderate
-     - Both are to be stated in the datasheet with their runs. A
-       fast-settle mode is later work.
-     - Open: the datasheet is not written yet. ``powerup`` now settles in
-       at most 553 ms.
+     - Both are stated in the datasheet with their runs. The replica-line
+       integrator (F1) shortened power-up. A fast-settle mode is later work.
+     - ``make datasheet-figures``: the gain and passband rows hold from -16
+       mV to beyond +20 mV of electrode offset, and recovery after a 20 mV,
+       20 ms overload takes 11 to 18 ms. ``powerup``: at most 553 ms.

@@ -36,20 +36,22 @@ its mirror bank) is drawn in Magic and runs extracted in every bench.
 | `blocks/` | the seven leaf cells, one hand-written subcircuit a file |
 | `layout/` | `boa_core.tcl`, the Magic script that draws the matched core, and `plot_core.py`, which draws its picture |
 | `top/` | `boa_channel.spice`, which wires the leaves (and `boa_channel_loop`, the same channel with the servo's sense input on its own port for the loop-gain bench) |
-| `benches/` | one ngspice deck a bench, and the electrode model |
+| `benches/` | one ngspice deck a bench, the electrode model, the noise breakdown script and the datasheet's curve decks |
+| `model/` | `boa_channel.sv`, the real-number model, its benches and tests, `extract.py` (the model bench) and the long-record scripts |
 | `signoff/` | `channel.toml` (the channel), `core.toml` (the drawn core), the copy of the locked limits, `pending` and the p-well junction model bridge |
-| `doc/` | `design_review.rst`, `port_note.rst`, `design_notes.rst`, `layout.rst` and the core's picture |
-| `tests/` | netlist rules and their cases, the noise breakdown's cases, the spike-train generator and its output, the planted faults and `crossings.toml` |
+| `doc/` | `datasheet.rst`, `design_review.rst`, `port_note.rst`, `design_notes.rst`, `layout.rst`, the plots and their scripts |
+| `tests/` | netlist rules and the scripts' cases, the spike-train generator and its output, the planted faults, and `crossings.toml` and `curves.toml` for the runs outside CI |
 
 ## Results
 
-The matched core `boa_core` is drawn and extracted (capacitance only), and
-every channel bench runs with it. The other six blocks are schematics with
-estimated wire loads, so signoff labels the channel's figures "schematic".
-The runs are `signoff run signoff/channel.toml` and `signoff run
-signoff/core.toml` (whole: the corners tt, ss_1v62_0c and ff_1v98_70c, and 30
-fixed-seed mismatch samples at tt where a row asks for them, at ss_1v62_0c for
-`thd_mismatch_ss`).
+`doc/datasheet.rst` gives every figure with its source and run. The matched
+core `boa_core` is drawn and extracted (capacitance only), and every channel
+bench runs with it. The other six blocks are schematics with estimated wire
+loads, so signoff labels the channel's figures "schematic". The runs are
+`signoff run signoff/channel.toml` and `signoff run signoff/core.toml`
+(whole: the corners tt, ss_1v62_0c and ff_1v98_70c, and 30 fixed-seed
+mismatch samples at tt where a row asks for them, at ss_1v62_0c for
+`thd_mismatch_ss`). Both end in SIGNOFF PASS.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
@@ -63,6 +65,8 @@ fixed-seed mismatch samples at tt where a row asks for them, at ss_1v62_0c for
 | Supply current | at most 40 uA | 33.3 uA | tt | extracted core |
 | Spike train, recovered gain | 48 to 60 dB | 53.93 dB at tt, 53.90 to 53.97 dB | all corners | extracted core |
 | Servo loop phase margin | at least 60 deg | 86.2 deg worst | ff_1v98_70c | extracted core |
+| Model against transistors, 1 kHz gain | at most 0.5 dB | 0.14 dB worst | ff_1v98_70c | model and extracted core |
+| Model's high-pass corner (own row) | at most 60 Hz | 23.3 to 32.9 Hz | all corners | model |
 | Power-up settling to within 150 mV (own row) | at most 1500 ms | 553 ms worst | ss_1v62_0c | extracted core |
 | Peak supply current after power-up (own row) | at most 40 uA | 33.5 uA worst | ff_1v98_70c | extracted core |
 | Gain sigma over mismatch (stretch) | at most 0.5 dB | 0.11 dB | tt, 30 samples | extracted core |
@@ -73,11 +77,11 @@ fixed-seed mismatch samples at tt where a row asks for them, at ss_1v62_0c for
 
 The high-pass corner is 27 Hz at tt (23 Hz at ss_1v62_0c, 32 Hz at
 ff_1v98_70c) and the low-pass corner 38 kHz at tt, both from the `ac` bench.
-`make crossings` runs every bench at 20 more corners (every process corner at
-both supply ends and both temperatures, and the passives at their other
-extreme); `doc/design_notes.rst` has its results. The model agreement row and
-the datasheet are not built yet. `signoff/pending` lists them with everything
-else that is open.
+The datasheet adds the integration figures (PSRR, output noise to 100 kHz,
+NEF, electrode offset range, overload recovery) and the model's long
+records. `make crossings` runs every bench at 20 more corners;
+`doc/design_notes.rst` has its results. The noise stretch row is missed, and
+`doc/design_notes.rst` records the attempt.
 
 ## Sign-off
 
@@ -90,17 +94,28 @@ is SIGNOFF OPEN.
 
 ## Use
 
-You need ngspice 45, Magic, Netgen, KLayout, the sky130A kit under
-`$PDK_ROOT`, Python 3, make and `signoff`.
+You need ngspice 45, Magic, Netgen, KLayout, Icarus Verilog, the sky130A kit
+under `$PDK_ROOT`, Python 3 with numpy, make and `signoff`. The plot scripts
+also need matplotlib (`python3 -m pip install matplotlib`).
 
 - `make sim` runs the spike train through the channel at tt and prints the
   recovered spike gain (`spike_gain_db`).
 - `make layout` builds the matched core from `layout/boa_core.tcl` into
   `build/layout/`, and `make layout-plot` redraws `doc/boa_core_layout.png`.
-- `make test` runs the netlist rules and the script cases, checks the
-  generated spike train, builds the layout and runs `signoff run
-  signoff/core.toml` and `signoff run signoff/channel.toml` whole, as CI does.
-- `make crossings` runs every bench at the corner crossings, outside CI.
+- `make test` runs the netlist rules, the scripts' cases and the model's
+  testbench, checks the generated spike train, builds the layout and runs
+  `signoff run signoff/core.toml` and `signoff run signoff/channel.toml`
+  whole, as CI does.
+- `make model-test` runs the model's self-checking Icarus testbench.
+- `make spikes-model` drives the one-second spike train through the model,
+  and `make linearity` sweeps its 1 kHz amplitude up to 1 % THD.
+- `make datasheet-figures` and `make plots` remake the datasheet's
+  integration figures and plots, and `make thd-points`, `make plot-linearity`
+  and `make plot-spikes` the model's plots.
+- `make crossings` runs every bench at the corner crossings.
+
+The long records, the datasheet runs and the crossings run outside CI and
+take minutes each.
 - `signoff sim signoff/channel.toml BENCH --corner tt --samples 0` runs one
   bench at one corner while you work.
 
