@@ -20,8 +20,7 @@ run_test() {
 run_test netlist-rule-cases python3 tests/test_check_blocks.py
 run_test netlist-rules python3 tests/check_blocks.py blocks/*.spice top/boa_channel.spice
 run_test noise-breakdown python3 tests/test_noise_groups.py
-run_test model-extraction python3 tests/test_model_extract.py
-run_test long-records python3 tests/test_long_records.py
+run_test model-scripts python3 tests/test_model_scripts.py
 run_test datasheet-figures python3 tests/test_datasheet_figures.py
 run_test model make model-test
 run_test generated-inputs sh tests/check_generated.sh
