@@ -121,4 +121,4 @@ take minutes each.
 
 `.ci/run` installs the packages that the tests use, runs `make test` with an
 empty HOME, prints `signoff/pending` and ends with a line `N passed, N
-failed`. A whole run on a clean clone took 243 s on 8 cores here.
+failed`. A whole run on a clean clone took 268 s on 8 cores here.
