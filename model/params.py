@@ -11,7 +11,6 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BUILD = os.path.join(ROOT, "build", "model")
 CORNER_FILE = os.path.join(BUILD, "params.txt")
 TYPICAL_FILE = os.path.join(ROOT, "model", "params_tt.txt")
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
 def fail(message):
@@ -64,15 +63,3 @@ def compile_bench(top, sources, output):
     command = ["iverilog", "-g2012", "-s", top, "-o", output] + [os.path.join(ROOT, "model", s) for s in sources]
     subprocess.run(command, check=True)
 
-
-def figures(text):
-    """Pick the name = number lines out of a bench's output."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
-    return found

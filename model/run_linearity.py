@@ -7,6 +7,7 @@ import subprocess
 import sys
 
 import params
+from extract import ExtractError, parse_figures
 
 FREQ_HZ = 1000.0
 START_VPP = 100e-6
@@ -46,9 +47,12 @@ def main():
         runs = [(a, measure(bench, values, a)) for a in batch]
         for amplitude, process in runs:
             output, _ = process.communicate()
-            found = params.figures(output)
-            if process.returncode != 0 or "model_thd_pct" not in found:
-                sys.exit("run_linearity: the run at %.4g Vpp failed:\n%s" % (amplitude, output))
+            try:
+                if process.returncode != 0:
+                    raise ExtractError("the bench stopped")
+                found = parse_figures(output, ["model_gain_db", "model_thd_pct"])
+            except ExtractError as error:
+                sys.exit("run_linearity: the run at %.4g Vpp failed, %s:\n%s" % (amplitude, error, output))
             if points and points[-1][2] > THD_LIMIT_PCT:
                 continue
             points.append((amplitude, found["model_gain_db"], found["model_thd_pct"]))

@@ -3,8 +3,6 @@
 cd "$(dirname "$0")/.." || exit 1
 build=build/model
 mkdir -p $build
-passed=0
-failed=0
 
 # fixed parameter set, typed in for the tests and fitted to nothing
 base="+LS_GAIN=0.85 +CORE_GM=1.3e-4 +Y_RES=4.5e6 +LP_HZ=38000 +BUF_GAIN=0.97 +SERVO_GM_HZ=6.0e-6"
@@ -15,19 +13,7 @@ thd_params="$base +OFFSET_V=2.0e-3 +NOISE_VHZ=6.0e-8 +C3=800"
 offset_params="$base +OFFSET_V=-4.0e-3 +NOISE_VHZ=6.0e-8 +C3=5"
 missing_params="+LS_GAIN=0.85 +Y_RES=4.5e6 +LP_HZ=38000 +BUF_GAIN=0.97 +SERVO_GM_HZ=6.0e-6 +OFFSET_V=2.0e-3 +NOISE_VHZ=6.0e-8 +C3=5"
 
-# run one case and count it
-run_case() {
-    name=$1
-    shift
-    echo "== $name"
-    if "$@"; then
-        passed=$((passed + 1))
-        echo "== $name: passed"
-    else
-        failed=$((failed + 1))
-        echo "== $name: FAILED"
-    fi
-}
+. tests/run_case.sh
 
 # run the self-checking bench for one case
 bench() {

@@ -54,3 +54,13 @@ def read_curve(path, columns):
 def run_file(runs, bench, corner, name):
     """Return the path of a curve file in a signoff sim run folder."""
     return os.path.join(runs, "spec", bench, corner, name)
+
+
+def finish(figure, axes, legend, caption, png, script):
+    """Grid, legend and caption a plot, then write it as a PNG."""
+    axes.grid(True, which="both", color="#d0d0d0", linewidth=0.5)
+    axes.legend(loc=legend, fontsize=8, frameon=False)
+    figure.text(0.01, 0.01, caption, fontsize=7, color="#555555")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(png)
+    print("%s: wrote %s, %d bytes" % (script, png, os.path.getsize(png)))

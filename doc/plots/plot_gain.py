@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Channel gain curve plot"""
 
-import os
 import sys
 
 import matplotlib
@@ -9,7 +8,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from curve_files import BAND_HZ, CORNERS, CurveError, read_curve, run_file  # noqa: E402
+from curve_files import finish, BAND_HZ, CORNERS, CurveError, read_curve, run_file  # noqa: E402
 
 RUNS = "build/datasheet/curves"
 PNG = "doc/plot_gain.png"
@@ -38,13 +37,7 @@ def main():
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Differential gain (dB)")
     axes.set_title("boa_channel gain into 2 pF, extracted core")
-    axes.grid(True, which="both", color="#d0d0d0", linewidth=0.5)
-    axes.legend(loc="lower center", fontsize=8, frameon=False)
-    figure.text(0.01, 0.01, "make plots: signoff sim tests/curves.toml gain_curve, runs in %s" % runs,
-                fontsize=7, color="#555555")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(png)
-    print("plot_gain: wrote %s, %d bytes" % (png, os.path.getsize(png)))
+    finish(figure, axes, "lower center", "make plots: signoff sim tests/curves.toml gain_curve, runs in %s" % runs, png, "plot_gain")
     return 0
 
 

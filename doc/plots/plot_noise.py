@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Channel input noise density plot"""
 
-import os
 import sys
 
 import matplotlib
@@ -10,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.ticker import NullFormatter, ScalarFormatter  # noqa: E402
 
-from curve_files import BAND_HZ, CurveError, read_curve, run_file  # noqa: E402
+from curve_files import finish, BAND_HZ, CurveError, read_curve, run_file  # noqa: E402
 
 RUNS = "build/datasheet/curves"
 PNG = "doc/plot_noise.png"
@@ -41,13 +40,7 @@ def main():
     axes.yaxis.set_major_formatter(ScalarFormatter())
     axes.yaxis.set_minor_formatter(NullFormatter())
     axes.set_title("boa_channel input-referred noise at tt, extracted core")
-    axes.grid(True, which="both", color="#d0d0d0", linewidth=0.5)
-    axes.legend(loc="upper center", fontsize=8, frameon=False)
-    figure.text(0.01, 0.01, "make plots: signoff sim tests/curves.toml noise_curve (noiseless electrodes), runs in %s" % runs,
-                fontsize=7, color="#555555")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(png)
-    print("plot_noise: wrote %s, %d bytes" % (png, os.path.getsize(png)))
+    finish(figure, axes, "upper center", "make plots: signoff sim tests/curves.toml noise_curve (noiseless electrodes), runs in %s" % runs, png, "plot_noise")
     return 0
 
 

@@ -1,0 +1,17 @@
+# Test case runner, sourced by the test scripts
+passed=0
+failed=0
+
+# run one case and count it
+run_case() {
+    name=$1
+    shift
+    echo "== $name"
+    if "$@"; then
+        passed=$((passed + 1))
+        echo "== $name: passed"
+    else
+        failed=$((failed + 1))
+        echo "== $name: FAILED"
+    fi
+}
