@@ -9,8 +9,12 @@ ibias VDD IBIAS 1u
 rvref VCM VREF 10k
 
 * inputs at rest through the electrodes
-xep INP VCM boa_electrode
-xen INN VCM boa_electrode
+* A DC offset between the electrodes (offset, 0 by default) moves the actuator along its range.
+.param offset=0
+vsp TP VCM dc {offset/2}
+vsn TN VCM dc {-offset/2}
+xep INP TP boa_electrode
+xen INN TN boa_electrode
 
 * channel into the ADC sampling capacitor
 xdut VDD 0 INP INN OUT VREF IBIAS boa_channel

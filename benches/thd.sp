@@ -8,11 +8,13 @@ vcm VCM 0 {vdd/2}
 ibias VDD IBIAS 1u
 rvref VCM VREF 10k
 
-* 250 uV differential amplitude, split over the two electrodes
-* The amplitude of each side (amp) can be swept for the datasheet's THD curve.
-.param amp=125u
-vsp TP VCM dc 0 sin(0 {amp} 1k)
-vsn TN VCM dc 0 sin(0 {-amp} 1k)
+* 250 uV differential amplitude at 1 kHz, split over the two electrodes
+* The amplitude of each side (amp) can be swept for the datasheet's THD curve,
+* and a DC offset between the electrodes (offset) moves the actuator along its range.
+.param amp=125u freq=1k offset=0
+.csparam period={1/freq}
+vsp TP VCM dc 0 sin({offset/2} {amp} {freq})
+vsn TN VCM dc 0 sin({-offset/2} {-amp} {freq})
 xep INP TP boa_electrode
 xen INN TN boa_electrode
 
@@ -32,12 +34,19 @@ if abs(v(out) - v(vdd)/2) > 0.3
   echo "operating point failed: OUT is not near mid-supply"
 else
   * settle 20 periods, then take the last period
-  tran 2u 20m 0 2u
-  fourier 1k v(out)
+  let tstep = period / 500
+  let tstop = 20 * period
+  let tlast = 19 * period
+  let fundamental = 1 / period
+  set tstep = $&tstep tstop = $&tstop tlast = $&tlast fundamental = $&fundamental
+  tran $tstep $tstop 0 $tstep
+  fourier $fundamental v(out)
   let thd_pct = thd11
-  meas tran out_pp pp v(out) from=19m to=20m
+  let hd2_pct = 100 * fourier11[1][2] / fourier11[1][1]
+  let hd3_pct = 100 * fourier11[1][3] / fourier11[1][1]
+  meas tran out_pp pp v(out) from=$tlast to=$tstop
   let load_vsd = op1.load_vsd
-  print thd_pct out_pp load_vsd
+  print thd_pct hd2_pct hd3_pct out_pp load_vsd
 end
 .endc
 .end
