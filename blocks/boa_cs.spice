@@ -1,5 +1,5 @@
 * boa_cs common-source second stage
-.subckt boa_cs VDD VSS X Y PBL
+.subckt boa_cs VDD VSS X Y PBL XREF TRIM
 
 * diode MN_L, four W7 L20 units at 0.5 uA for I_L = 2 uA
 * strong inversion lifts X to about 0.62 V for the side-B cascode, and 560 um2 keeps its flicker low
@@ -22,7 +22,25 @@ xld2 Y PBL VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=16 ad=29 as=29 pd=200.58 ps=2
 xld3 Y PBL VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=16 ad=29 as=29 pd=200.58 ps=200.58
 xld4 Y PBL VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=16 ad=29 as=29 pd=200.58 ps=200.58
 
+* Y trim, one load unit driven by the Y servo
+* near 0.1 uA it sits 60 mV above PBL and covers the second stage's offset
+xtrim Y TRIM VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=16 ad=29 as=29 pd=200.58 ps=200.58
+
+* X reference, one load unit into a 5 % narrower MN_L unit
+* The X servo holds X at XREF, so MN_L and M2 carry 4.2 times a load unit and
+* the trim above sources the difference to the load at its mid-range.
+xref_src XREF PBL VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=16 ad=29 as=29 pd=200.58 ps=200.58
+xref_dio XREF XREF VSS VSS sky130_fd_pr__nfet_01v8 w=6.65 l=20 ad=1.93 as=1.93 pd=13.88 ps=13.88
+
+* low-pass corner, two 20x20 MIM units at Y
+* 1.6 pF beside Y's own 1.1 pF puts the corner near 16 kHz, so an ADC at
+* 31.25 kS/s folds little noise into band and 7.9 kHz stays within about 1 dB.
+xclp1 Y VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xclp2 Y VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
 * estimated wire loads
+cw_xref XREF VSS 10f
+cw_trim TRIM VSS 10f
 cw_x X VSS 40f
 cw_y Y VSS 40f
 

@@ -1,75 +1,103 @@
-* boa_servo subthreshold gm-C integrator servo
-.subckt boa_servo VDD VSS OUT VREF X ISRV PACT
+* boa_servo X servo and Y servo
+.subckt boa_servo VDD VSS OUT VREF X XREF TRIM PBL ISRV PACT
 
 * reference diode for ISRV, five W10 L4 units
-* W/L 12.5 holds the 110 nA reference in weak inversion, like the tail
+* W/L 12.5 holds the 110 nA reference in weak inversion, like both tails
 xref1 ISRV ISRV VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.90 as=2.90 pd=20.58 ps=20.58
 xref2 ISRV ISRV VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.90 as=2.90 pd=20.58 ps=20.58
 xref3 ISRV ISRV VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.90 as=2.90 pd=20.58 ps=20.58
 xref4 ISRV ISRV VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.90 as=2.90 pd=20.58 ps=20.58
 xref5 ISRV ISRV VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.90 as=2.90 pd=20.58 ps=20.58
 
-* tail, four W1 L20 units in series for about 130 pA
+* X servo tail, two W1 L4 units for about 4 nA
+xx_tail1 xtail ISRV VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xx_tail2 xtail ISRV VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* X servo pair, W8 L4 lvt
+* X moves by a few millivolts in band, so a plain pair stays linear there.
+xx_in_x xd_x X xtail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xx_in_ref xd_ref XREF xtail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* X servo loads, W2 L8 PMOS diodes
+xx_load_x xd_x xd_x VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xx_load_ref xd_ref xd_ref VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* X servo output, X side sourced and XREF side turned round and sunk
+* Both sides reach the gate through mirrors, so the gate can swing from about
+* 0.1 V to 0.3 V below VDD and covers the actuator's range at every corner.
+xx_src gate xd_x VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xx_copy xm xd_ref VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xx_mirror xm xm VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xx_snk gate xm VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Y servo tail, four W1 L20 units in series for about 130 pA
 * the stack acts as one W1 L80 device and divides the reference by about 840
-xtail_4 tail ISRV tail_3 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtail_3 tail_3 ISRV tail_2 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtail_2 tail_2 ISRV tail_1 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtail_1 tail_1 ISRV VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xy_tail_4 ytail ISRV ytail_3 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xy_tail_3 ytail_3 ISRV ytail_2 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xy_tail_2 ytail_2 ISRV ytail_1 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xy_tail_1 ytail_1 ISRV VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* input pair, three W4 L1 lvt units a side, each over one lvt diode
+* Y servo pair, three W4 L1 lvt units a side, each over one lvt diode
 * The pair is symmetric, so the even harmonics of its two branches cancel at the
-* output at 1 kHz too. One diode level widens the linear range to about +-45 mV
-* of 10 % Gm loss and leaves the tail 0.3 V at 1.62 V and 0 C.
+* output. One diode level widens the linear range to about +-45 mV of 10 % Gm
+* loss and leaves the tail 0.3 V at 1.62 V and 0 C.
 
-* VREF side
-xin_ref1 drain_ref VREF src_ref VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xin_ref2 drain_ref VREF src_ref VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xin_ref3 drain_ref VREF src_ref VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdeg_ref1 src_ref src_ref tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdeg_ref2 src_ref src_ref tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdeg_ref3 src_ref src_ref tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* OUT side, sourced into TRIM
+xy_in_out1 yd_out OUT ys_out VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xy_in_out2 yd_out OUT ys_out VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xy_in_out3 yd_out OUT ys_out VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xy_deg_out1 ys_out ys_out ytail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xy_deg_out2 ys_out ys_out ytail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xy_deg_out3 ys_out ys_out ytail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* OUT side
-xin_out1 drain_out OUT src_out VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xin_out2 drain_out OUT src_out VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xin_out3 drain_out OUT src_out VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdeg_out1 src_out src_out tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdeg_out2 src_out src_out tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdeg_out3 src_out src_out tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* VREF side, sunk from TRIM
+xy_in_ref1 yd_ref VREF ys_ref VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xy_in_ref2 yd_ref VREF ys_ref VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xy_in_ref3 yd_ref VREF ys_ref VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xy_deg_ref1 ys_ref ys_ref ytail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xy_deg_ref2 ys_ref ys_ref ytail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xy_deg_ref3 ys_ref ys_ref ytail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* loads, two W1 L8 PMOS diodes a side
-xload_ref1 drain_ref drain_ref VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_ref2 drain_ref drain_ref VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_out1 drain_out drain_out VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_out2 drain_out drain_out VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Y servo loads, two W1 L8 PMOS diodes a side
+xy_load_out1 yd_out yd_out VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xy_load_out2 yd_out yd_out VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xy_load_ref1 yd_ref yd_ref VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xy_load_ref2 yd_ref yd_ref VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* OUT side turned round at full current
+* VREF side turned round at full current
 * The NMOS diode carries the whole branch current, so its pole stays well above 1 kHz.
-xcopy1 mirror drain_out VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcopy2 mirror drain_out VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmirror1 mirror mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmirror2 mirror mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xy_copy1 ymirror yd_ref VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xy_copy2 ymirror yd_ref VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xy_mirror1 ymirror ymirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xy_mirror2 ymirror ymirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* output stacks, eight units in series against two in parallel
-* The 16:1 division sets Gm near 75 pS, so the loop crosses near 27 Hz.
-xsrc1 src_1 drain_ref VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsrc2 src_2 drain_ref src_1 VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsrc3 src_3 drain_ref src_2 VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsrc4 src_4 drain_ref src_3 VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsrc5 src_5 drain_ref src_4 VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsrc6 src_6 drain_ref src_5 VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsrc7 src_7 drain_ref src_6 VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsrc8 gate drain_ref src_7 VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsnk8 gate mirror snk_7 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsnk7 snk_7 mirror snk_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsnk6 snk_6 mirror snk_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsnk5 snk_5 mirror snk_4 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsnk4 snk_4 mirror snk_3 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsnk3 snk_3 mirror snk_2 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsnk2 snk_2 mirror snk_1 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsnk1 snk_1 mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Y servo output stacks, eight units in series against two in parallel
+* The 16:1 division sets Gm near 75 pS.
+xy_src1 ysrc_1 yd_out VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xy_src2 ysrc_2 yd_out ysrc_1 VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xy_src3 ysrc_3 yd_out ysrc_2 VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xy_src4 ysrc_4 yd_out ysrc_3 VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xy_src5 ysrc_5 yd_out ysrc_4 VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xy_src6 ysrc_6 yd_out ysrc_5 VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xy_src7 ysrc_7 yd_out ysrc_6 VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xy_src8 TRIM yd_out ysrc_7 VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xy_snk8 TRIM ymirror ysnk_7 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xy_snk7 ysnk_7 ymirror ysnk_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xy_snk6 ysnk_6 ymirror ysnk_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xy_snk5 ysnk_5 ymirror ysnk_4 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xy_snk4 ysnk_4 ymirror ysnk_3 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xy_snk3 ysnk_3 ymirror ysnk_2 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xy_snk2 ysnk_2 ymirror ysnk_1 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xy_snk1 ysnk_1 ymirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* integrator capacitor, eleven 30x30 MIM units for 20 pF, to the replica line
+* Y servo integrator, three 30x30 MIM units to PBL
+* The trim unit's gate sits about 60 mV above PBL, so TRIM starts near its
+* working point at power-up.
+xctrim1 TRIM PBL sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xctrim2 TRIM PBL sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xctrim3 TRIM PBL sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* X servo integrator, eleven 30x30 MIM units for 20 pF, to the replica line
 * PACT sits where the actuator gate settles, so the gate starts near its
 * working point at power-up and the loop settles in about half a second.
 * The bottom plate, c1, sits on PACT so that its substrate coupling stays off the gate.
@@ -105,10 +133,15 @@ xact4_2 X gate act4 VDD sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.5
 
 * estimated wire loads
 cw_gate gate VSS 10f
-cw_tail tail VSS 5f
-cw_drain_ref drain_ref VSS 5f
-cw_drain_out drain_out VSS 5f
-cw_mirror mirror VSS 5f
+cw_xtail xtail VSS 5f
+cw_xd_x xd_x VSS 5f
+cw_xd_ref xd_ref VSS 5f
+cw_xm xm VSS 5f
+cw_ytail ytail VSS 5f
+cw_yd_out yd_out VSS 5f
+cw_yd_ref yd_ref VSS 5f
+cw_ymirror ymirror VSS 5f
+cw_trim TRIM VSS 10f
 cw_pact PACT VSS 10f
 
 .ends boa_servo

@@ -7,8 +7,8 @@ xbias VDD VSS IBIAS PBT PBL NCAS PCAS ISRV PACT boa_bias
 xls VDD VSS INP INN LSP LSN IBIAS boa_ls
 xcore TAIL LSP LSN OUTA X NCAS VSS boa_core
 xfold VDD TAIL OUTA X PBT PCAS boa_fold
-xcs VDD VSS X Y PBL boa_cs
-xservo VDD VSS SENSE VREF X ISRV PACT boa_servo
+xcs VDD VSS X Y PBL XREF TRIM boa_cs
+xservo VDD VSS SENSE VREF X XREF TRIM PBL ISRV PACT boa_servo
 xbuf VDD VSS Y OUT IBIAS boa_buf
 
 * estimated wire loads between blocks
