@@ -22,11 +22,11 @@ cadc OUT 0 2p
 
 .control
 set num_threads=1
-save v(out) v(vdd) v(xdut.xloop.x) v(xdut.xloop.y) v(xdut.xloop.outa) v(xdut.xloop.xcore.oa1_t) v(xdut.xloop.xcore.ob1_t) v(xdut.xloop.xservo.gate)
+save v(out) v(vdd) v(xdut.x) v(xdut.xloop.y) v(xdut.xloop.outa) v(xdut.xloop.xcore.oa1_t) v(xdut.xloop.xcore.ob1_t) v(xdut.xloop.xservo.gate)
 op
 let out_op = v(out)
 let vdd_op = v(vdd)
-let x_v = v(xdut.xloop.x)
+let x_v = v(xdut.x)
 let y_v = v(xdut.xloop.y)
 let outa_v = v(xdut.xloop.outa)
 let qa_v = v(xdut.xloop.xcore.oa1_t)

@@ -1,5 +1,5 @@
 * boa_servo X servo and Y servo
-.subckt boa_servo VDD VSS OUT VREF X XREF TRIM PBL ISRV PACT
+.subckt boa_servo VDD VSS OUT VREF X XSENSE XREF TRIM PBL ISRV PACT
 
 * reference diode for ISRV, five W10 L4 units
 * W/L 12.5 holds the 110 nA reference in weak inversion, like both tails
@@ -15,7 +15,7 @@ xx_tail2 xtail ISRV VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2
 
 * X servo pair, W8 L4 lvt
 * X moves by a few millivolts in band, so a plain pair stays linear there.
-xx_in_x xd_x X xtail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xx_in_x xd_x XSENSE xtail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xx_in_ref xd_ref XREF xtail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * X servo loads, W2 L8 PMOS diodes
@@ -133,6 +133,7 @@ xact4_2 X gate act4 VDD sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.5
 
 * estimated wire loads
 cw_gate gate VSS 10f
+cw_xsense XSENSE VSS 5f
 cw_xtail xtail VSS 5f
 cw_xd_x xd_x VSS 5f
 cw_xd_ref xd_ref VSS 5f
