@@ -63,7 +63,7 @@ mismatch samples at tt where a row asks for them, at ss_1v62_0c for
 | THD, 500 uVpp at 1 kHz | at most 1 % | 0.25 % worst | ss_1v62_0c | extracted core |
 | THD under mismatch (own row) | at most 1 % | 0.30 % worst | ss_1v62_0c, 30 samples | extracted core |
 | Supply current | at most 40 uA | 33.3 uA | tt | extracted core |
-| Spike train, recovered gain | 48 to 60 dB | 53.93 dB at tt, 53.90 to 53.97 dB | all corners | extracted core |
+| Spike train on a 1 mVpp 20 Hz field potential and a 5 mV electrode offset, gain of each spike | 48 to 60 dB | 53.84 to 53.93 dB at tt, 53.40 dB worst | ss_1v62_0c | extracted core |
 | Servo loop phase margin | at least 60 deg | 86.2 deg worst | ff_1v98_70c | extracted core |
 | Model against transistors, 1 kHz gain | at most 0.5 dB | 0.14 dB worst | ff_1v98_70c | model and extracted core |
 | Model's high-pass corner (own row) | at most 60 Hz | 23.3 to 32.9 Hz | all corners | model |
@@ -77,6 +77,11 @@ mismatch samples at tt where a row asks for them, at ss_1v62_0c for
 
 The high-pass corner is 27 Hz at tt (23 Hz at ss_1v62_0c, 32 Hz at
 ff_1v98_70c) and the low-pass corner 38 kHz at tt, both from the `ac` bench.
+The spike train row comes from `signoff sim signoff/channel.toml function
+--corner tt,ss_1v62_0c,ff_1v98_70c --samples 0`, run once at each corner
+after the bench moved onto the field potential. Each of its 16 spikes is
+judged, and the spread between them (0.09 dB at tt, 0.51 dB at ss_1v62_0c,
+0.11 dB at ff_1v98_70c) shows how much the field potential bends the gain.
 The datasheet adds the integration figures (PSRR, output noise to 100 kHz,
 NEF, electrode offset range, overload recovery) and the model's long
 records. `make crossings` runs every bench at 20 more corners;
@@ -98,8 +103,10 @@ You need ngspice 45, Magic, Netgen, KLayout, Icarus Verilog, the sky130A kit
 under `$PDK_ROOT`, Python 3 with numpy, make and `signoff`. The plot scripts
 also need matplotlib (`python3 -m pip install matplotlib`).
 
-- `make sim` runs the spike train through the channel at tt and prints the
-  recovered spike gain (`spike_gain_db`).
+- `make sim` runs the spike train on a field potential and an electrode
+  offset through the channel at tt, and prints the gain of each spike
+  (`spike_gain_db`), taken from the difference of a run with the spikes and
+  one without.
 - `make layout` builds the matched core from `layout/boa_core.tcl` into
   `build/layout/`, and `make layout-plot` redraws `doc/boa_core_layout.png`.
 - `make test` runs the netlist rules, the scripts' cases and the model's
