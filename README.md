@@ -36,7 +36,7 @@ its mirror bank) is drawn in Magic and runs extracted in every bench.
 | `blocks/` | the seven leaf cells, one hand-written subcircuit a file |
 | `layout/` | `boa_core.tcl`, the Magic script that draws the matched core, and `plot_core.py`, which draws its picture |
 | `top/` | `boa_channel.spice`, which wires the leaves (and `boa_channel_loop`, the same channel with the servo's sense input on its own port for the loop-gain bench) |
-| `benches/` | one ngspice deck a bench, the electrode model, the noise breakdown script and the datasheet's curve decks |
+| `benches/` | one ngspice deck a bench, the electrode model, the noise breakdown and sampled noise scripts and the datasheet's curve decks |
 | `model/` | `boa_channel.sv`, the real-number model, its benches and tests, `extract.py` (the model bench) and the long-record scripts |
 | `signoff/` | `channel.toml` (the channel), `core.toml` (the drawn core), the copy of the locked limits, `pending` and the p-well junction model bridge |
 | `doc/` | `datasheet.rst`, `design_review.rst`, `port_note.rst`, `design_notes.rst`, `layout.rst`, the plots and their scripts |
@@ -77,16 +77,32 @@ mismatch samples at tt where a row asks for them, at ss_1v62_0c for
 
 The high-pass corner is 27 Hz at tt (23 Hz at ss_1v62_0c, 32 Hz at
 ff_1v98_70c) and the low-pass corner 38 kHz at tt, both from the `ac` bench.
-The spike train row comes from `signoff sim signoff/channel.toml function
---corner tt,ss_1v62_0c,ff_1v98_70c --samples 0`, run once at each corner
-after the bench moved onto the field potential. Each of its 16 spikes is
-judged, and the spread between them (0.09 dB at tt, 0.51 dB at ss_1v62_0c,
-0.11 dB at ff_1v98_70c) shows how much the field potential bends the gain.
 The datasheet adds the integration figures (PSRR, output noise to 100 kHz,
 NEF, electrode offset range, overload recovery) and the model's long
 records. `make crossings` runs every bench at 20 more corners;
 `doc/design_notes.rst` has its results. The noise stretch row is missed, and
 `doc/design_notes.rst` records the attempt.
+
+The spike train row comes from `signoff sim signoff/channel.toml function
+--corner tt,ss_1v62_0c,ff_1v98_70c --samples 0`, run once at each corner
+after the bench moved onto the field potential. Each of its 16 spikes is
+judged, and the spread between them (0.09 dB at tt, 0.51 dB at ss_1v62_0c,
+0.11 dB at ff_1v98_70c) shows how much the field potential bends the gain.
+
+The `sampled_noise` bench prints and gates nothing. It folds the output
+noise density to 1 MHz into 300 Hz to 7.9 kHz as an ADC sampling OUT at
+31.25 kS/s would, and refers each part to the input by the gain where it
+lands. `signoff sim signoff/channel.toml sampled_noise --corner
+tt,ss_1v62_0c,ff_1v98_70c --samples 0` gives these figures.
+
+| Corner | In band (uVrms) | Aliases (uVrms) | Sampled, `sampled_irn_uv` (uVrms) |
+|---|---|---|---|
+| tt | 5.65 | 8.16 | 9.92 |
+| ss_1v62_0c | 5.25 | 7.62 | 9.26 |
+| ff_1v98_70c | 6.26 | 8.76 | 10.77 |
+
+Its in-band figure is about 2 % above the `noise` row's, because the
+`noise` bench's 20-a-decade sweep ends at 7.54 kHz.
 
 ## Sign-off
 
