@@ -5,8 +5,8 @@ CONFIG := signoff/channel.toml
 
 .PHONY: sim test spikes clean
 
-# spike train through the channel at the typical corner
-sim:
+# spike train through the channel at the typical corner, with the drawn core built first
+sim: layout
 	$(SIGNOFF) sim $(CONFIG) function --corner tt --samples 0
 
 # project tests and the whole sign-off, as CI runs them

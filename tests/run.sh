@@ -2,6 +2,9 @@
 # Project tests, then the whole sign-off
 . tests/run_case.sh
 
+# run the README's first command before any other case builds the layout
+run_case first-command make sim
+
 run_case netlist-rule-cases python3 tests/test_check_blocks.py
 run_case netlist-rules python3 tests/check_blocks.py blocks/*.spice top/boa_channel.spice
 run_case noise-breakdown python3 tests/test_noise_groups.py
