@@ -125,8 +125,9 @@ also need matplotlib (`python3 -m pip install matplotlib`).
   one without.
 - `make layout` builds the matched core from `layout/boa_core.tcl` into
   `build/layout/`, and `make layout-plot` redraws `doc/boa_core_layout.png`.
-- `make test` runs the netlist rules, the scripts' cases and the model's
-  testbench, checks the generated spike train, builds the layout and runs
+- `make test` runs `make sim` first, as on a fresh clone, then the netlist
+  rules, the scripts' cases and the model's testbench, checks the generated
+  spike train, builds the layout and runs
   `signoff run signoff/core.toml` and `signoff run signoff/channel.toml`
   whole, as CI does.
 - `make model-test` runs the model's self-checking Icarus testbench.
