@@ -16,7 +16,7 @@ rvref VCM VREF 10k
 xspikes SP SN VCM spike_train scale={spikes}
 
 * field potential and electrode offset in series with the spikes
-* field_amp is the amplitude on each side: 250 uV makes 1 mVpp differential.
+* Each side carries field_amp, so 250 uV makes 1 mVpp differential.
 .param field_amp=250u field_freq=20 offset=5m
 vfp TP SP sin({offset/2} {field_amp} {field_freq})
 vfn TN SN sin({-offset/2} {-field_amp} {field_freq})
