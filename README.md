@@ -36,7 +36,7 @@ its mirror bank) is drawn in Magic and runs extracted in every bench.
 | `blocks/` | the seven leaf cells, one hand-written subcircuit a file |
 | `layout/` | `boa_core.tcl`, the Magic script that draws the matched core, and `plot_core.py`, which draws its picture |
 | `top/` | `boa_channel.spice`, which wires the leaves (and `boa_channel_loop`, the same channel with the servo's sense input on its own port for the loop-gain bench) |
-| `benches/` | one ngspice deck a bench, the electrode model, the noise breakdown script and the datasheet's curve decks |
+| `benches/` | one ngspice deck a bench, the electrode model, the noise breakdown and sampled noise scripts and the datasheet's curve decks |
 | `model/` | `boa_channel.sv`, the real-number model, its benches and tests, `extract.py` (the model bench) and the long-record scripts |
 | `signoff/` | `channel.toml` (the channel), `core.toml` (the drawn core), the copy of the locked limits, `pending` and the p-well junction model bridge |
 | `doc/` | `datasheet.rst`, `design_review.rst`, `port_note.rst`, `design_notes.rst`, `layout.rst`, the plots and their scripts |
@@ -63,7 +63,7 @@ mismatch samples at tt where a row asks for them, at ss_1v62_0c for
 | THD, 500 uVpp at 1 kHz | at most 1 % | 0.25 % worst | ss_1v62_0c | extracted core |
 | THD under mismatch (own row) | at most 1 % | 0.30 % worst | ss_1v62_0c, 30 samples | extracted core |
 | Supply current | at most 40 uA | 33.3 uA | tt | extracted core |
-| Spike train, recovered gain | 48 to 60 dB | 53.93 dB at tt, 53.90 to 53.97 dB | all corners | extracted core |
+| Spike train on a 1 mVpp 20 Hz field potential and a 5 mV electrode offset, gain of each spike | 48 to 60 dB | 53.84 to 53.93 dB at tt, 53.40 dB worst | ss_1v62_0c | extracted core |
 | Servo loop phase margin | at least 60 deg | 86.2 deg worst | ff_1v98_70c | extracted core |
 | Model against transistors, 1 kHz gain | at most 0.5 dB | 0.14 dB worst | ff_1v98_70c | model and extracted core |
 | Model's high-pass corner (own row) | at most 60 Hz | 23.3 to 32.9 Hz | all corners | model |
@@ -83,6 +83,27 @@ records. `make crossings` runs every bench at 20 more corners;
 `doc/design_notes.rst` has its results. The noise stretch row is missed, and
 `doc/design_notes.rst` records the attempt.
 
+The spike train row comes from `signoff sim signoff/channel.toml function
+--corner tt,ss_1v62_0c,ff_1v98_70c --samples 0`, run once at each corner
+after the bench moved onto the field potential. Each of its 16 spikes is
+judged, and the spread between them (0.09 dB at tt, 0.51 dB at ss_1v62_0c,
+0.11 dB at ff_1v98_70c) shows how much the field potential bends the gain.
+
+The `sampled_noise` bench prints and gates nothing. It folds the output
+noise density to 1 MHz into 300 Hz to 7.9 kHz as an ADC sampling OUT at
+31.25 kS/s would, and refers each part to the input by the gain where it
+lands. `signoff sim signoff/channel.toml sampled_noise --corner
+tt,ss_1v62_0c,ff_1v98_70c --samples 0` gives these figures.
+
+| Corner | In band (uVrms) | Aliases (uVrms) | Sampled, `sampled_irn_uv` (uVrms) |
+|---|---|---|---|
+| tt | 5.65 | 8.16 | 9.92 |
+| ss_1v62_0c | 5.25 | 7.62 | 9.26 |
+| ff_1v98_70c | 6.26 | 8.76 | 10.77 |
+
+Its in-band figure is about 2 % above the `noise` row's, because the
+`noise` bench's 20-a-decade sweep ends at 7.54 kHz.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine
@@ -98,12 +119,15 @@ You need ngspice 45, Magic, Netgen, KLayout, Icarus Verilog, the sky130A kit
 under `$PDK_ROOT`, Python 3 with numpy, make and `signoff`. The plot scripts
 also need matplotlib (`python3 -m pip install matplotlib`).
 
-- `make sim` runs the spike train through the channel at tt and prints the
-  recovered spike gain (`spike_gain_db`).
+- `make sim` runs the spike train on a field potential and an electrode
+  offset through the channel at tt, and prints the gain of each spike
+  (`spike_gain_db`), taken from the difference of a run with the spikes and
+  one without.
 - `make layout` builds the matched core from `layout/boa_core.tcl` into
   `build/layout/`, and `make layout-plot` redraws `doc/boa_core_layout.png`.
-- `make test` runs the netlist rules, the scripts' cases and the model's
-  testbench, checks the generated spike train, builds the layout and runs
+- `make test` runs `make sim` first, as on a fresh clone, then the netlist
+  rules, the scripts' cases and the model's testbench, checks the generated
+  spike train, builds the layout and runs
   `signoff run signoff/core.toml` and `signoff run signoff/channel.toml`
   whole, as CI does.
 - `make model-test` runs the model's self-checking Icarus testbench.
