@@ -25,7 +25,7 @@ op
 if abs(v(out) - v(vdd)/2) > 0.3
   echo "operating point failed: OUT is not near mid-supply"
 else
-  noise v(out) vsig dec 20 300 7.9k 1
+  noise v(out) vsig lin 400 300 7.9k 1
   setplot noise2
   let irn_uv = inoise_total * 1e6
   let onoise_uv = onoise_total * 1e6

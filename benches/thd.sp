@@ -25,7 +25,7 @@ cadc OUT 0 2p
 .control
 set num_threads=1
 set fourgridsize=2000
-save v(out) v(vdd) v(xdut.xloop.y)
+save v(out) v(vdd) v(xdut.xloop.y) v(xdut.x) v(xdut.xloop.xref)
 op
 let vdd_op = v(vdd)
 let y_op = v(xdut.xloop.y)
@@ -45,8 +45,12 @@ else
   let hd2_pct = 100 * fourier11[1][2] / fourier11[1][1]
   let hd3_pct = 100 * fourier11[1][3] / fourier11[1][1]
   meas tran out_pp pp v(out) from=$tlast to=$tstop
+
+  * swing at the X servo's input, which the plain pair must take linearly
+  let x_error = v(xdut.x) - v(xdut.xloop.xref)
+  meas tran x_servo_in_pp pp x_error from=$tlast to=$tstop
   let load_vsd = op1.load_vsd
-  print thd_pct hd2_pct hd3_pct out_pp load_vsd
+  print thd_pct hd2_pct hd3_pct out_pp x_servo_in_pp load_vsd
 end
 .endc
 .end
