@@ -72,7 +72,7 @@ plot-linearity: linearity thd-points
 plot-spikes: spikes-model
 	python3 model/plot_spikes.py
 
-.PHONY: datasheet-figures plots
+.PHONY: datasheet-figures plots offset-range servo-linearity
 
 DATASHEET := build/datasheet
 DATASHEET_CONFIG := tests/curves.toml
@@ -92,6 +92,16 @@ datasheet-figures: layout
 	$(SIGNOFF) sim $(DATASHEET_CONFIG) psrr overload gain_curve noise_curve supply --corner $(DATASHEET_CORNERS) --samples 0 -j $(DATASHEET_CORES) --out $(DATASHEET)/benches
 	$(SIGNOFF) sim $(DATASHEET_CONFIG) ac --corner $(DATASHEET_CORNERS) --samples 0 -j $(DATASHEET_CORES) --at offset=$(DATASHEET_OFFSETS) --out $(DATASHEET)/offset; test $$? -le 1
 	python3 benches/curves/datasheet_figures.py $(DATASHEET)/benches $(DATASHEET)/offset $(DATASHEET)/figures.txt $(DATASHEET_CORNERS)
+
+# electrode offsets held over 30 samples at the slow, cold corner
+OFFSETS := -12m,-8m,8m,12m
+
+offset-range: layout
+	$(SIGNOFF) sim $(CONFIG) ac dc thd --corner ss_1v62_0c --samples 30 --at offset=$(OFFSETS) -j $(DATASHEET_CORES) --out $(DATASHEET)/offset_range; test $$? -le 1
+
+# both servo transconductors alone against the drive amplitude
+servo-linearity: layout
+	$(SIGNOFF) sim $(DATASHEET_CONFIG) servo --corner $(DATASHEET_CORNERS) --samples 0 -j $(DATASHEET_CORES) --out $(DATASHEET)/servo
 
 # gain and noise curves drawn into doc/
 plots: layout

@@ -22,7 +22,7 @@ cadc OUT 0 2p
 
 .control
 set num_threads=1
-save v(out) v(vdd) v(xdut.x) v(xdut.xloop.y) v(xdut.xloop.outa) v(xdut.xloop.xcore.oa1_t) v(xdut.xloop.xcore.ob1_t) v(xdut.xloop.xservo.gate)
+save v(out) v(vdd) v(xdut.x) v(xdut.xloop.y) v(xdut.xloop.outa) v(xdut.xloop.xcore.oa1_t) v(xdut.xloop.xcore.ob1_t) v(xdut.xloop.xservo.gate) v(xdut.xloop.trim) v(xdut.xloop.pbl)
 op
 let out_op = v(out)
 let vdd_op = v(vdd)
@@ -32,6 +32,7 @@ let outa_v = v(xdut.xloop.outa)
 let qa_v = v(xdut.xloop.xcore.oa1_t)
 let qb_v = v(xdut.xloop.xcore.ob1_t)
 let actuator_gate_v = v(xdut.xloop.xservo.gate)
+let trim_over_pbl_v = v(xdut.xloop.trim) - v(xdut.xloop.pbl)
 let cascode_a_vds = outa_v - qa_v
 let cascode_b_vds = x_v - qb_v
 let load_vsd = vdd_op - y_v
@@ -47,7 +48,7 @@ if drift_mv > 5
   echo "operating point failed: OUT drifts from it"
 else
   let out_error_mv = abs(out_op - vdd_op / 2) * 1000
-  print out_error_mv x_v y_v outa_v cascode_a_vds cascode_b_vds load_vsd actuator_gate_v drift_mv
+  print out_error_mv x_v y_v outa_v cascode_a_vds cascode_b_vds load_vsd actuator_gate_v trim_over_pbl_v drift_mv
 end
 .endc
 .end

@@ -37,6 +37,14 @@ else
   meas ac x_phase_at_crossover find loop_phase when loop_db=0 fall=1
   let x_margin_deg = 180 + x_phase_at_crossover
 
+  * fold each margin into -180 to 180 deg, since cph counts whole turns
+  while x_margin_deg > 180
+    let x_margin_deg = x_margin_deg - 360
+  end
+  while x_margin_deg <= -180
+    let x_margin_deg = x_margin_deg + 360
+  end
+
   * Y servo, which trims the output level
   alterparam xloop=0
   reset
@@ -47,6 +55,12 @@ else
   meas ac y_crossover_hz when loop_db=0 fall=1
   meas ac y_phase_at_crossover find loop_phase when loop_db=0 fall=1
   let y_margin_deg = 180 + y_phase_at_crossover
+  while y_margin_deg > 180
+    let y_margin_deg = y_margin_deg - 360
+  end
+  while y_margin_deg <= -180
+    let y_margin_deg = y_margin_deg + 360
+  end
 
   * report the smaller margin as the loop's
   let x_margin_deg = ac1.x_margin_deg

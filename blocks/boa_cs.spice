@@ -22,15 +22,13 @@ xld2 Y PBL VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=16 ad=29 as=29 pd=200.58 ps=2
 xld3 Y PBL VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=16 ad=29 as=29 pd=200.58 ps=200.58
 xld4 Y PBL VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=16 ad=29 as=29 pd=200.58 ps=200.58
 
-* Y trim, one load unit driven by the Y servo
-* near 0.1 uA it sits 60 mV above PBL and covers the second stage's offset
-xtrim Y TRIM VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=16 ad=29 as=29 pd=200.58 ps=200.58
-
-* X reference, one load unit into a 5 % narrower MN_L unit
-* The X servo holds X at XREF, so MN_L and M2 carry 4.2 times a load unit and
-* the trim above sources the difference to the load at its mid-range.
-xref_src XREF PBL VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=16 ad=29 as=29 pd=200.58 ps=200.58
-xref_dio XREF XREF VSS VSS sky130_fd_pr__nfet_01v8 w=6.65 l=20 ad=1.93 as=1.93 pd=13.88 ps=13.88
+* X reference, an MN_L unit fed by a 0.84 load unit and the trim
+* The X servo holds X at XREF, so MN_L and M2 carry four times the current
+* here. The Y servo sets the trim near 0.08 uA, so that M2 matches the load,
+* and its fourfold reach covers the second stage's offset on every sample.
+xref_src XREF PBL VDD VDD sky130_fd_pr__pfet_01v8 w=84 l=16 ad=24.36 as=24.36 pd=168.58 ps=168.58
+xtrim XREF TRIM VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xref_dio XREF XREF VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * low-pass corner, two 20x20 MIM units at Y
 * 1.6 pF beside Y's own 1.1 pF puts the corner near 16 kHz, so an ADC at

@@ -9,9 +9,9 @@ xref3 ISRV ISRV VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.90 as=2.90 pd=20.5
 xref4 ISRV ISRV VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.90 as=2.90 pd=20.58 ps=20.58
 xref5 ISRV ISRV VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.90 as=2.90 pd=20.58 ps=20.58
 
-* X servo tail, two W1 L4 units for about 4 nA
-xx_tail1 xtail ISRV VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xx_tail2 xtail ISRV VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* X servo tail, two W2 L12 units
+xx_tail1 xtail ISRV VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xx_tail2 xtail ISRV VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * X servo pair, W8 L4 lvt
 * X moves by a few millivolts in band, so a plain pair stays linear there.
@@ -42,45 +42,45 @@ xy_tail_1 ytail_1 ISRV VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 
 * output. One diode level widens the linear range to about +-45 mV of 10 % Gm
 * loss and leaves the tail 0.3 V at 1.62 V and 0 C.
 
-* OUT side, sourced into TRIM
-xy_in_out1 yd_out OUT ys_out VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xy_in_out2 yd_out OUT ys_out VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xy_in_out3 yd_out OUT ys_out VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xy_deg_out1 ys_out ys_out ytail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xy_deg_out2 ys_out ys_out ytail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xy_deg_out3 ys_out ys_out ytail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* VREF side, sourced into TRIM
+xy_in_a1 yd_a VREF ys_a VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xy_in_a2 yd_a VREF ys_a VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xy_in_a3 yd_a VREF ys_a VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xy_deg_a1 ys_a ys_a ytail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xy_deg_a2 ys_a ys_a ytail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xy_deg_a3 ys_a ys_a ytail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* VREF side, sunk from TRIM
-xy_in_ref1 yd_ref VREF ys_ref VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xy_in_ref2 yd_ref VREF ys_ref VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xy_in_ref3 yd_ref VREF ys_ref VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xy_deg_ref1 ys_ref ys_ref ytail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xy_deg_ref2 ys_ref ys_ref ytail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xy_deg_ref3 ys_ref ys_ref ytail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* OUT side, sunk from TRIM
+xy_in_b1 yd_b OUT ys_b VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xy_in_b2 yd_b OUT ys_b VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xy_in_b3 yd_b OUT ys_b VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xy_deg_b1 ys_b ys_b ytail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xy_deg_b2 ys_b ys_b ytail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xy_deg_b3 ys_b ys_b ytail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Y servo loads, two W1 L8 PMOS diodes a side
-xy_load_out1 yd_out yd_out VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xy_load_out2 yd_out yd_out VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xy_load_ref1 yd_ref yd_ref VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xy_load_ref2 yd_ref yd_ref VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xy_load_a1 yd_a yd_a VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xy_load_a2 yd_a yd_a VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xy_load_b1 yd_b yd_b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xy_load_b2 yd_b yd_b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* VREF side turned round at full current
+* OUT side turned round at full current
 * The NMOS diode carries the whole branch current, so its pole stays well above 1 kHz.
-xy_copy1 ymirror yd_ref VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xy_copy2 ymirror yd_ref VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xy_copy1 ymirror yd_b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xy_copy2 ymirror yd_b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xy_mirror1 ymirror ymirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xy_mirror2 ymirror ymirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Y servo output stacks, eight units in series against two in parallel
 * The 16:1 division sets Gm near 75 pS.
-xy_src1 ysrc_1 yd_out VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xy_src2 ysrc_2 yd_out ysrc_1 VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xy_src3 ysrc_3 yd_out ysrc_2 VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xy_src4 ysrc_4 yd_out ysrc_3 VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xy_src5 ysrc_5 yd_out ysrc_4 VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xy_src6 ysrc_6 yd_out ysrc_5 VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xy_src7 ysrc_7 yd_out ysrc_6 VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xy_src8 TRIM yd_out ysrc_7 VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xy_src1 ysrc_1 yd_a VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xy_src2 ysrc_2 yd_a ysrc_1 VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xy_src3 ysrc_3 yd_a ysrc_2 VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xy_src4 ysrc_4 yd_a ysrc_3 VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xy_src5 ysrc_5 yd_a ysrc_4 VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xy_src6 ysrc_6 yd_a ysrc_5 VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xy_src7 ysrc_7 yd_a ysrc_6 VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xy_src8 TRIM yd_a ysrc_7 VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xy_snk8 TRIM ymirror ysnk_7 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xy_snk7 ysnk_7 ymirror ysnk_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xy_snk6 ysnk_6 ymirror ysnk_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -90,12 +90,15 @@ xy_snk3 ysnk_3 ymirror ysnk_2 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.2
 xy_snk2 ysnk_2 ymirror ysnk_1 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xy_snk1 ysnk_1 ymirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Y servo integrator, three 30x30 MIM units to PBL
-* The trim unit's gate sits about 60 mV above PBL, so TRIM starts near its
-* working point at power-up.
+* Y servo integrator, six 30x30 MIM units to PBL
+* 10.8 pF puts the Y loop's crossover near 15 Hz. The trim's gate sits within
+* 20 mV of PBL, so TRIM starts near its working point at power-up.
 xctrim1 TRIM PBL sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xctrim2 TRIM PBL sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xctrim3 TRIM PBL sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xctrim4 TRIM PBL sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xctrim5 TRIM PBL sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xctrim6 TRIM PBL sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * X servo integrator, eleven 30x30 MIM units for 20 pF, to the replica line
 * PACT sits where the actuator gate settles, so the gate starts near its
@@ -139,8 +142,8 @@ cw_xd_x xd_x VSS 5f
 cw_xd_ref xd_ref VSS 5f
 cw_xm xm VSS 5f
 cw_ytail ytail VSS 5f
-cw_yd_out yd_out VSS 5f
-cw_yd_ref yd_ref VSS 5f
+cw_yd_a yd_a VSS 5f
+cw_yd_b yd_b VSS 5f
 cw_ymirror ymirror VSS 5f
 cw_trim TRIM VSS 10f
 cw_pact PACT VSS 10f

@@ -9,6 +9,7 @@ run_case netlist-rule-cases python3 tests/test_check_blocks.py
 run_case netlist-rules python3 tests/check_blocks.py blocks/*.spice top/boa_channel.spice
 run_case noise-breakdown python3 tests/test_noise_groups.py
 run_case sampled-noise python3 tests/test_sampled_noise.py
+run_case tone-windows python3 tests/test_tone_windows.py
 run_case model-scripts python3 tests/test_model_scripts.py
 run_case datasheet-figures python3 tests/test_datasheet_figures.py
 run_case model make model-test
