@@ -23,14 +23,19 @@ clean:
 
 .PHONY: layout layout-plot
 
-# drawn core from its Magic script, into build/layout
+# drawn cells from their Magic scripts, into build/layout
+# The leaves come first, since the channel macro reads their cells.
+MAGIC := magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := $(foreach cell,boa_core boa_ls boa_fold boa_cs boa_servo boa_buf boa_bias boa_channel,$(if $(wildcard layout/$(cell).tcl),$(cell)))
+
 layout:
 	rm -rf build/layout
 	mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
-		../../layout/boa_core.tcl </dev/null >boa_core.log 2>&1
-	grep '^boa_core:' build/layout/boa_core.log
-	test -s build/layout/boa_core.mag && test -s build/layout/boa_core.gds
+	for cell in $(DRAWN); do \
+		(cd build/layout && $(MAGIC) ../../layout/$$cell.tcl </dev/null >$$cell.log 2>&1); \
+		grep "^$$cell:" build/layout/$$cell.log; \
+		test -s build/layout/$$cell.mag && test -s build/layout/$$cell.gds || exit 1; \
+	done
 
 # picture of the drawn core for doc/layout.rst
 layout-plot: layout
@@ -72,7 +77,7 @@ plot-linearity: linearity thd-points
 plot-spikes: spikes-model
 	python3 model/plot_spikes.py
 
-.PHONY: datasheet-figures plots offset-range servo-linearity
+.PHONY: datasheet-figures plots offset-range servo-linearity options-check
 
 DATASHEET := build/datasheet
 DATASHEET_CONFIG := tests/curves.toml
@@ -102,6 +107,13 @@ offset-range: layout
 # both servo transconductors alone against the drive amplitude
 servo-linearity: layout
 	$(SIGNOFF) sim $(DATASHEET_CONFIG) servo --corner $(DATASHEET_CORNERS) --samples 0 -j $(DATASHEET_CORES) --out $(DATASHEET)/servo
+
+# ac and dc at ff_1v98_70c, with the simulator's options and ten times tighter
+options-check: layout
+	sed 's/gmin=1e-15 abstol=1e-15/gmin=1e-16 abstol=1e-16/' $(CONFIG) > build/tight_options.toml
+	grep -q 'gmin=1e-16 abstol=1e-16' build/tight_options.toml
+	$(SIGNOFF) sim $(CONFIG) ac dc --corner ff_1v98_70c --samples 30 -j $(DATASHEET_CORES) --out $(DATASHEET)/options_normal
+	$(SIGNOFF) sim build/tight_options.toml ac dc --corner ff_1v98_70c --samples 30 -j $(DATASHEET_CORES) --out $(DATASHEET)/options_tight
 
 # gain and noise curves drawn into doc/
 plots: layout

@@ -353,25 +353,26 @@ out of reach by stacking at 1.62 V.
 The fix keeps the swing off the transconductor that sets the corner. The
 servo is now two loops:
 
-* The X servo compares X with XREF, the VGS of one MN_L unit (5 % narrower)
-  fed by one Y load unit, and drives the actuator. X moves by only
-  1.6 to 1.8 mVpp for a 500 uVpp input, so a plain lvt pair at 4 nA is
-  linear there, and its Gm on the 20 pF integrator sets the high-pass
-  corner. It holds MN_L and M2 at 4.2 load units.
-* The Y servo is the former symmetric OTA with its inputs swapped. It
-  compares OUT with VREF and drives a trim unit (one more Y load unit) that
-  sources the 0.1 uA by which M2 exceeds the load. Its loop crosses at 14
-  to 22 Hz, so its share of THD at 300 Hz is small although it sees the
-  whole swing. Its 5.4 pF integrator returns to PBL, so TRIM starts near
-  its working point.
+* The X servo compares X with XREF and drives the actuator. XREF is the VGS
+  of one MN_L unit fed by a 0.84 load unit and a small trim device, so the
+  X servo holds MN_L and M2 at four times that current. X moves by only
+  1.6 to 1.8 mVpp for a 500 uVpp input, so a plain lvt pair at about 3 nA
+  is linear there, and its Gm on the 20 pF integrator sets the high-pass
+  corner.
+* The Y servo is the former symmetric OTA. It compares OUT with VREF and
+  drives the trim device at XREF, whose change reaches M2 four times over,
+  so that M2 matches the Y load. Its loop crosses at 15 to 16 Hz, so its
+  share of THD at 300 Hz is small although it sees the whole swing. Its
+  10.8 pF integrator returns to PBL, near the trim's working gate voltage,
+  so TRIM starts near its working point.
 
-The two loops do not share a node, so each is stable on its own, and the
-channel's high-pass response is the two first-order sections in cascade.
-The first X servo was a five-transistor OTA, whose output could not fall
-below its tail node (0.33 V at ss_1v62_0c). The actuator needed a lower
-gate there, so OUT sat at 1.27 V. The X servo now reaches the gate through
-mirrors on both sides, and its output swings from about 0.1 V to 0.3 V
-below VDD.
+Each loop is stable on its own, and the channel's high-pass response is the
+two first-order sections in cascade, so a 20 Hz field potential falls by a
+second order. The first X servo was a five-transistor OTA, whose output
+could not fall below its tail node (0.33 V at ss_1v62_0c). The actuator
+needed a lower gate there, so OUT sat at 1.27 V. The X servo now reaches
+the gate through mirrors on both sides, and its output swings from about
+0.1 V to 0.3 V below VDD.
 
 The results, from ``signoff sim signoff/channel.toml BENCH --corner
 tt,ss_1v62_0c,ff_1v98_70c --samples 0``:
@@ -384,59 +385,91 @@ tt,ss_1v62_0c,ff_1v98_70c --samples 0``:
      - After
    * - High-pass corner (``ac``)
      - 23 to 33 Hz
-     - 103 to 147 Hz
+     - 109 to 125 Hz
    * - Field potential at OUT (``lfp``, fp_out_pp)
      - 0.59 to 0.65 Vpp
-     - 0.06 to 0.07 Vpp
+     - 0.057 to 0.068 Vpp
    * - THD of the tone on the field potential, worst window (``lfp``)
      - 3.43 % (ss_1v62_0c)
-     - 0.32 % (ss_1v62_0c)
+     - 0.14, 0.39, 0.15 %
    * - THD at 300 Hz (``thd --at freq=300``)
      - 0.23, 0.29, 0.36 %
-     - 0.18, 0.31, 0.13 %
+     - 0.07, 0.18, 0.13 %
    * - THD at 1 kHz (``thd``)
      - 0.03, 0.25, 0.07 %
-     - 0.06, 0.17, 0.12 %
+     - 0.04, 0.21, 0.10 %
    * - Phase margin, X and Y servo (``stability``)
      - 86 deg (one loop)
-     - 90 and 87 deg
+     - 88 and 81 deg
    * - Power-up settling (``powerup``)
      - 355 to 553 ms
-     - 234 to 414 ms
+     - 6 to 39 ms
 
 The servo-alone bench ``benches/servo.sp`` (``make servo-linearity``)
 drives each transconductor's sense input at 1 kHz, with its loop closed at
 DC through 1 GOhm, and takes its output current from the slope of its
-integrator's voltage. At tt the X servo's Gm at +-10 mV is within 0.6 % of
-its Gm at +-1 mV, and its output THD is 0.008 % at +-1 mV and 0.23 % at
-+-10 mV (0.014 % and 0.29 % at ss_1v62_0c). The Y servo is not linear over
-the swing: its Gm falls to 0.78 of its small-signal value at +-125 mV and
-0.50 at +-250 mV, with 21 % and 33 % THD. Its low crossover is what keeps
+integrator's voltage. Its figures are in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (``make servo-linearity``)
+     - tt
+     - ss_1v62_0c
+     - ff_1v98_70c
+   * - X servo, Gm at +-10 mV against +-1 mV
+     - 0.994
+     - 0.993
+     - 0.996
+   * - X servo, output THD at +-1 mV
+     - 0.008 %
+     - 0.013 %
+     - 0.013 %
+   * - X servo, output THD at +-10 mV
+     - 0.23 %
+     - 0.29 %
+     - 0.21 %
+   * - Y servo, Gm at +-125 mV against +-1 mV
+     - 0.80
+     - 0.78
+     - 0.84
+   * - Y servo, Gm at +-250 mV against +-1 mV
+     - 0.55
+     - 0.52
+     - 0.60
+   * - Y servo, output THD at +-125 mV
+     - 7.7 %
+     - 8.3 %
+     - 5.7 %
+
+The X servo is linear over the few millivolts that X carries. The Y servo
+is not linear over the output swing, and its low crossover is what keeps
 its share small.
 
 Gain after the servo split
 --------------------------
 
-The gain at tt fell from 54.0 to 52.8 dB. M2 now carries 4.2 load units,
-5 % more than the load, and the trim unit adds its output conductance at
-Y, so R_Y fell. A reference diode of the full MN_L width (M2 equal to the
-load, trim near zero) gave 53.2 dB, but on 30 samples at ss_1v62_0c the
-trim ran off its range and OUT moved by up to 207 mV (limit 150 mV). The
-5 % narrower diode keeps TRIM 18 to 113 mV above PBL on every sample at the
-three corners, and OUT within 22 mV of mid-supply. The gain stays 4.7 dB
-inside the specification's window at every corner.
+In the first form of the split the trim device sat at Y, and the gain at tt
+fell from 54.0 to 52.8 dB. M2 carried 5 % more than the load and the trim
+device sourced the difference into Y, so its current and its output
+conductance cut R_Y. A reference diode of the full MN_L width (trim near
+zero) gave 53.2 dB, but on 30 samples at ss_1v62_0c the trim ran off its
+range and OUT moved by up to 207 mV (limit 150 mV). The trim now sits at
+XREF, where a W10 device near 50 nA reaches M2 four times over and adds
+nothing at Y. The gain is 53.8 dB at every corner, and ``gds`` of the Y
+node (M2 81 nS, load 139 nS, trim none) gives R_Y of 4.5 MOhm.
 
 Noise after the servo split
 ---------------------------
 
-``noise`` at tt rose from 5.54 to 6.53 uVrms. The X servo's group is
-3.33 uVrms, nearly all the shot noise of its pair and mirrors at 2 nA a
-branch, which reaches X within the loop's bandwidth. For a given corner
-this noise scales as the square root of kT over the integrator capacitor,
-so halving its power needs another 20 pF of MIM. The mirror devices cannot
-be made quieter in weak inversion, and a lower actuator gm/I would push
-the actuator gate below the OTA's range at 1.62 V. The row keeps 1.5 uVrms
-of margin.
+``noise`` at tt rose from 5.54 to 6.44 uVrms. The X servo's group is
+3.21 uVrms, nearly all the shot noise of its pair and mirrors at a few
+nanoamperes a branch, which reaches X within the loop's bandwidth. For a
+given corner this noise scales as the square root of kT over the
+integrator capacitor, so halving its power needs another 20 pF of MIM. The
+mirror devices cannot be made quieter in weak inversion, and a lower
+actuator gm/I would push the actuator gate below the servo's output range
+at 1.62 V. The row keeps 1.5 uVrms of margin at tt.
 
 The ``noise`` bench's sweep of 20 points a decade ended at 7.54 kHz, so
 the figure left out the top of the band. It now sweeps 400 linear points
@@ -448,7 +481,7 @@ Low-pass corner
 The low-pass corner was 34 to 41 kHz, set by Y's own capacitance of about
 1.1 pF. Three 20x20 MIM units at Y (2.4 pF) gave 11.9 to 12.7 kHz, with
 12.0 kHz at ss_1v62_0c, at the edge of the 12 to 20 kHz target. Two units
-give 15.9 to 16.4 kHz, and the 7.9 kHz point stays within 0.9 dB of the
+give 15.0 to 15.4 kHz, and the 7.9 kHz point stays within 1.0 dB of the
 1 kHz gain.
 
 Simulator options on the new servo

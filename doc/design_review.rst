@@ -25,30 +25,34 @@ blocks as schematics) or from ``signoff sim signoff/channel.toml BENCH
      - A plain subthreshold servo OTA puts the high-pass corner near 400 Hz,
        so the passband fails at 300 Hz.
      - serious
-     - A symmetric lvt pair over one diode level with a 16:1 division in
-       its output stacks, on 20 pF of MIM (see F1 for why the first
-       multi-tanh doublet was replaced).
-     - ``ac`` at tt, ss_1v62_0c and ff_1v98_70c: f_low 27, 23 and 32 Hz,
-       passband_dev at most 0.31 dB. ``stability``: crossover 28 Hz at tt.
+     - The corner is now set by the X servo, a plain lvt pair at about
+       3 nA on 20 pF of MIM, which sees only the few millivolts at X (see
+       G1 and G2). The Y servo, the symmetric pair with the 16:1 division,
+       crosses near 15 Hz.
+     - ``ac`` at tt, ss_1v62_0c and ff_1v98_70c: f_low 119, 109 and
+       125 Hz, passband_dev at most 0.86 dB (rows ``hp_corner`` and
+       ``passband``). ``stability``: X servo crossover 154 Hz at tt.
    * - R2
      - The Y load runs into its knee at ss, so THD is about 3 %.
      - serious
      - Buffer follower in its own p-well with the body on OUT, sixteen W40
        L0.5 units at 0.5 uA. The Y load is in weak inversion (W100 L16
        units).
-     - ``thd``: 0.03 % at tt, 0.25 % at ss_1v62_0c, 0.07 % at ff_1v98_70c.
+     - ``thd``: 0.04 % at tt, 0.21 % at ss_1v62_0c, 0.10 % at ff_1v98_70c.
        Load source-drain voltage 0.50 V at ss_1v62_0c (printed by ``thd``
        and ``dc``). The crossing with the passives low
-       (``make crossings``): 0.25 %.
+       (``make crossings``, before the servo split): 0.25 %.
    * - R3
      - A plain servo OTA is overdriven by the output swing and adds a
        harmonic at OUT.
      - serious
-     - The symmetric pair of R1. Its even harmonics cancel at 1 kHz, and
-       its share at OUT is scaled down by the crossover over the signal
-       frequency.
-     - ``thd`` at tt: 0.03 % at 1 kHz. The OTA alone in a development
-       deck: HD2 4 to 8 %, HD3 1.5 to 3 % at 1 kHz and +-125 mV.
+     - The symmetric pair of R1 now serves the Y servo alone, whose share
+       at OUT is scaled down by its 15 Hz crossover over the signal
+       frequency. The X servo, which sets the corner, sees no more than
+       2 mVpp (G2).
+     - ``thd`` at tt: 0.04 % at 1 kHz, 0.07 % at 300 Hz. ``servo`` alone
+       (``make servo-linearity``): Y servo output THD 5.7 to 8.3 % at
+       +-125 mV and 1 kHz.
    * - R4
      - The gain table assumed a weak-inversion pfet slope, so the typical
        gain could land near 50.8 dB.
@@ -56,16 +60,17 @@ blocks as schematics) or from ``signoff sim signoff/channel.toml BENCH
      - Gain set from kit sweeps. The Y stage's Early voltage was also wrong
        (see ``doc/design_notes.rst``). The gain is set by the unit ratio of
        M2 to MN_L and the load, not by gm/I.
-     - ``ac`` gain_1k: 54.01 dB at tt, 53.95 at ss_1v62_0c, 54.06 at
-       ff_1v98_70c. Mismatch sigma 0.11 dB over 30 samples.
+     - ``ac`` gain_1k: 53.80 dB at tt, 53.78 at ss_1v62_0c, 53.81 at
+       ff_1v98_70c.
    * - R5
      - The noise allocation does not add up and the Y-load bias line was
        missing.
      - serious
      - Pair and fold devices of 1000 um2 a side, mirror units of four L20
        devices in series, L 80 bias sinks, a 1:1 Y-load bias line.
-     - ``noise`` at tt: 5.54 uVrms (limit 8, stretch 5 missed). The bench
-       prints the contribution of each device group (see F2).
+     - ``noise`` at tt: 6.44 uVrms (limit 8, stretch 5 missed), 5.54 uVrms
+       before the X servo added 3.21 uVrms (G1). The bench prints the
+       contribution of each device group (see F2).
    * - R6
      - A stacked PMOS cascode fold puts OUTA below VSS at 1.62 V.
      - moderate
@@ -78,22 +83,20 @@ blocks as schematics) or from ``signoff sim signoff/channel.toml BENCH
      - Power-up takes about a second and could surge with the integrator
        capacitor on VSS.
      - moderate
-     - Integrator capacitor returned to PACT, a replica of one actuator
-       branch, so the gate starts near its working point with the actuator
-       near its working current. A ``powerup`` bench with rows of the
-       project's own.
-     - ``powerup``: settles in 453 ms at tt, 553 ms at ss_1v62_0c and
-       355 ms at ff_1v98_70c, with a peak supply current of at most
-       33.5 uA.
+     - The X servo's integrator returns to PACT, a replica of one actuator
+       branch, and the Y servo's to PBL, so both start near their working
+       points with the actuator near its working current. A ``powerup``
+       bench with rows of the project's own.
+     - ``powerup``: settles in 18 ms at tt, 39 ms at ss_1v62_0c and 6 ms
+       at ff_1v98_70c, with a peak supply current of at most 34.0 uA.
    * - R8
      - Simulator defaults are the size of the servo's currents.
      - moderate
      - gmin and abstol at 1e-15 in ``[spice]`` of ``signoff/channel.toml``.
        A bench whose operating point fails prints no figure.
-     - Run on the first channel: ``ac`` and ``dc`` (30 samples) at
-       ff_1v98_70c, again from a copy of the configuration with 1e-16,
-       moved f_low and the worst out_error by less than 0.02 %. Not run
-       again on the present servo.
+     - ``make options-check``: ``ac`` and ``dc`` (30 samples) at
+       ff_1v98_70c, again from a copy of the configuration with 1e-16.
+       OPTIONS_RESULT
    * - R9
      - The actuator's range depends on the fold's matching.
      - moderate

@@ -30,16 +30,22 @@ reason.
        in Monte Carlo runs (section 2.2.5), and one version needs an external
        converter on it (sections 2.2.6 and 3.3)
      - Node X is loaded by the diode-connected MN_L of a common-source second
-       stage, and a subthreshold gm-C servo compares OUT with VREF and feeds
-       X through a PMOS actuator. The servo holds every DC level, removes the
-       offset without trim and sets the high-pass corner. Its integrator
-       returns to a replica of one actuator branch, so that the loop starts
-       near its working point at power-up.
+       stage, and two subthreshold gm-C servos hold every DC level without
+       trim. The X servo compares X with XREF, a replica of one MN_L unit,
+       and feeds X through a PMOS actuator. It removes the electrode and
+       first-stage offset and sets the high-pass corner near 120 Hz, and it
+       sees only about 2 mVpp of signal, so a plain pair is linear enough.
+       The Y servo compares OUT with VREF at a crossover near 15 Hz and
+       trims XREF, which sets the second stage's current against its load.
+       Both integrators return to bias lines near their working points, so
+       the loops start there at power-up.
    * - Second stage
      - The mirror output drives the buffer directly
      - MN_L and M2 copy the X current into Y, where M2 and a weak-inversion
        PMOS load set the voltage gain. The load runs in weak inversion
        (W100 L16 units) so that its knee stays clear of the output swing.
+       Two MIM units at Y set the low-pass corner near 15 kHz, so that an
+       ADC sampling at 31.25 kS/s folds little noise into band.
    * - Mirror units
      - Single devices
      - Each unit is four L20 devices in series (L = 80 um) under its own

@@ -15,9 +15,14 @@ run_case datasheet-figures python3 tests/test_datasheet_figures.py
 run_case model make model-test
 run_case generated-inputs sh tests/check_generated.sh
 run_case layout make layout
-run_case configuration sh -c 'signoff validate signoff/channel.toml && signoff validate signoff/core.toml'
-run_case signoff-core sh -c 'signoff run signoff/core.toml > build/signoff_core.log 2>&1; status=$?; tail -n 30 build/signoff_core.log; exit $status'
-run_case signoff-channel sh -c 'signoff run signoff/channel.toml > build/signoff.log 2>&1; status=$?; tail -n 60 build/signoff.log; exit $status'
+
+# every configuration in signoff/, each run whole
+configs="signoff/core.toml signoff/channel.toml"
+run_case configuration sh -c "for config in $configs; do signoff validate \$config || exit 1; done"
+for config in $configs; do
+    name=$(basename "$config" .toml)
+    run_case "signoff-$name" sh -c "signoff run $config > build/signoff_$name.log 2>&1; status=\$?; tail -n 60 build/signoff_$name.log; exit \$status"
+done
 
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]
