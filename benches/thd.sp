@@ -44,9 +44,13 @@ else
   let thd_pct = thd11
   let hd2_pct = 100 * fourier11[1][2] / fourier11[1][1]
   let hd3_pct = 100 * fourier11[1][3] / fourier11[1][1]
+  * phases of the first three harmonics in degrees, sine reference, for the model's fit
+  let h1_phase_deg = fourier11[2][1]
+  let h2_phase_deg = fourier11[2][2]
+  let h3_phase_deg = fourier11[2][3]
   meas tran out_pp pp v(out) from=$tlast to=$tstop
   let load_vsd = op1.load_vsd
-  print thd_pct hd2_pct hd3_pct out_pp load_vsd
+  print thd_pct hd2_pct hd3_pct h1_phase_deg h2_phase_deg h3_phase_deg out_pp load_vsd
 end
 .endc
 .end
