@@ -29,11 +29,12 @@ cw_out OUT 0 50f
 
 .control
 set num_threads=1
-save v(out) v(vcm) v(y) v(xs) i(vcs) i(vact)
+save v(out) v(vcm) v(y) v(xs) v(xservo.gate) i(vcs) i(vact)
 op
 let out_offset_v = v(out) - v(vcm)
 let x_v = v(xs)
 let y_v = v(y)
+let gate_v = v(xservo.gate)
 if abs(out_offset_v) > 0.3
   echo "operating point failed: OUT is not near mid-supply"
 else
@@ -49,7 +50,8 @@ else
   let out_offset_v = op1.out_offset_v
   let x_v = op1.x_v
   let y_v = op1.y_v
-  print out_offset_v x_v y_v y_res_ohm buf_gain servo_gm_hz y_pole_hz
+  let gate_v = op1.gate_v
+  print out_offset_v x_v y_v gate_v y_res_ohm buf_gain servo_gm_hz y_pole_hz
 end
 .endc
 .end

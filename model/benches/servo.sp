@@ -1,0 +1,50 @@
+boa-probe model parameters: the servo transconductor alone, over a wide input
+.include {header}
+.include {netlist}
+
+* supply, bias and reference
+* The channel's other bias lines are unused here and float at their diodes.
+vdd VDD 0 {vdd}
+vcm VCM 0 {vdd/2}
+ibias VDD IBIAS 1u
+rvref VCM VREF 10k
+xbias VDD 0 IBIAS PBT PBL NCAS PCAS ISRV PACT boa_bias
+
+* the servo's sense input driven from VREF, X and the actuator gate held at
+* the channel's working levels (from the stage2 bench)
+* The source on the gate takes the transconductor's whole output current:
+* positive when it sources current into the gate, negative when it sinks.
+vsense SENSE VREF dc 0
+vx X 0 {xv}
+xservo VDD 0 SENSE VREF X ISRV PACT boa_servo
+vgate xservo.gate 0 {gatev}
+
+.control
+set num_threads=1
+save v(sense) v(vref) i(vgate)
+op
+let i_op = i(vgate)
+if abs(i_op) > 1n
+  echo "operating point failed: the servo's output current at balance is not picoamps"
+else
+  * OUT from 0.5 V below VREF to 0.5 V above it
+  dc vsense -0.5 0.5 2m
+  let iout = i(vgate)
+  let gm = -deriv(iout)
+  meas dc servo_i_source_a max iout
+  meas dc servo_i_sink_a min iout
+  meas dc servo_balance_v when iout=0
+  meas dc servo_gm_s find gm at=servo_balance_v
+  * both ends must be flat, within 2 % of the largest current over the last 50 mV
+  let npts = length(iout)
+  let low_step = abs(iout[25] - iout[0]) / servo_i_source_a
+  let high_step = abs(iout[npts - 1] - iout[npts - 26]) / abs(servo_i_sink_a)
+  if low_step > 0.02 | high_step > 0.02
+    echo "servo: the output current is still rising at the ends of the sweep"
+  else
+    let servo_i_sink_a = -servo_i_sink_a
+    print servo_i_source_a servo_i_sink_a servo_gm_s servo_balance_v
+  end
+end
+.endc
+.end
