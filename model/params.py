@@ -6,7 +6,9 @@ import re
 import subprocess
 import sys
 
-NAMES = ("LS_GAIN", "CORE_GM", "Y_RES", "LP_HZ", "BUF_GAIN", "SERVO_GM_HZ", "OFFSET_V", "NOISE_VHZ", "C3")
+NAMES = ("LS_GAIN", "CORE_GM", "Y_RES", "LP_HZ", "BUF_GAIN", "SERVO_GM_HZ", "SERVO_GM_S", "SERVO_I_MAX", "OFFSET_V",
+         "OUT_HIGH_V", "OUT_LOW_V", "KNEE_HIGH_V", "KNEE_LOW_V", "KNEE_HIGH_WIDTH_V", "KNEE_LOW_WIDTH_V", "NOISE_VHZ",
+         "A2", "A3")
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BUILD = os.path.join(ROOT, "build", "model")
 CORNER_FILE = os.path.join(BUILD, "params.txt")

@@ -8,7 +8,8 @@ module tone_probe (
 );
 
   localparam real PI = 3.14159265358979323846;
-  localparam integer HARMONICS = 5;
+  // harmonics 2 to 9, as ngspice's fourier with its default ten
+  localparam integer HARMONICS = 9;
 
   // time constants of the high-pass to wait before measuring
   localparam real SETTLE_TAUS = 12.0;
@@ -28,10 +29,13 @@ module tone_probe (
   // results
   real in_amplitude;
   real out_amplitude[1:HARMONICS];
+  real out_phase_deg[1:HARMONICS];
   real gain;
   real gain_db;
   real thd_pct;
   real mean_v;
+  real max_v;
+  real min_v;
   integer settle_samples;
   integer measure_samples;
   integer bad_samples;
@@ -56,6 +60,21 @@ module tone_probe (
     return !$isunknown($realtobits(value)) && value == value && value - value == 0.0;
   endfunction
 
+  // Harmonic h as a share of the fundamental, in percent.
+  function automatic real harmonic_pct(input integer h);
+    return 100.0 * out_amplitude[h] / out_amplitude[1];
+  endfunction
+
+  // Phase of harmonic h against h times the fundamental's, in degrees within (-180, 180].
+  // A memoryless a2 x^2 on a sine gives -90 for a2 > 0, and a3 x^3 gives 180 for a3 > 0.
+  function automatic real relative_phase_deg(input integer h);
+    real phase;
+    phase = out_phase_deg[h] - h * out_phase_deg[1];
+    phase = phase - 360.0 * $floor((phase + 180.0) / 360.0);
+    if (phase == -180.0) phase = 180.0;
+    return phase;
+  endfunction
+
   // Call half a step after a model update; each sample then meets one update.
   task run(input real step_ns, input real freq, input real amplitude, input integer settle, input integer periods);
     real step_s;
@@ -77,6 +96,8 @@ module tone_probe (
     in_cos = 0.0;
     in_sin = 0.0;
     out_sum = 0.0;
+    max_v = -1.0e30;
+    min_v = 1.0e30;
     bad_samples = 0;
     for (int h = 1; h <= HARMONICS; h++) begin
       out_cos[h] = 0.0;
@@ -95,6 +116,8 @@ module tone_probe (
         in_cos += input_v * $cos(phase);
         in_sin += input_v * $sin(phase);
         out_sum += output_v;
+        if (output_v > max_v) max_v = output_v;
+        if (output_v < min_v) min_v = output_v;
         for (int h = 1; h <= HARMONICS; h++) begin
           out_cos[h] += output_v * $cos(h * phase);
           out_sin[h] += output_v * $sin(h * phase);
@@ -105,8 +128,11 @@ module tone_probe (
 
     // reduce to amplitudes
     in_amplitude = 2.0 / measure_samples * $sqrt(in_cos * in_cos + in_sin * in_sin);
-    for (int h = 1; h <= HARMONICS; h++)
+    // phases against a sine, in degrees
+    for (int h = 1; h <= HARMONICS; h++) begin
       out_amplitude[h] = 2.0 / measure_samples * $sqrt(out_cos[h] * out_cos[h] + out_sin[h] * out_sin[h]);
+      out_phase_deg[h] = 180.0 / PI * $atan2(out_cos[h], out_sin[h]);
+    end
     mean_v = out_sum / measure_samples;
 
     // form figures, with harmonics above half the sample rate left out
