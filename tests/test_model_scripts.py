@@ -58,9 +58,109 @@ def main():
     check("noise density known answer", abs(density - 1e-7) < 1e-12)
     check("negative noise fails", raises(extract.noise_density, -1.0))
 
-    # compression, 0.5 % THD at 250 uV amplitude
-    check("compression known answer", abs(extract.compression(0.5) - 3.2e5) < 1.0)
-    check("negative THD fails", raises(extract.compression, -0.1))
+    # phases wrapped into (-180, 180], and a harmonic's phase against k times the fundamental's
+    check("wrap known answers", [extract.wrap_deg(a) for a in (190.0, -190.0, 180.0, -180.0, 540.0, 0.0)]
+          == [-170.0, 170.0, 180.0, 180.0, 180.0, 0.0])
+    check("relative phase known answer", abs(extract.relative_phase_deg(170.0, -5.0, 2) - 180.0) < 1e-12
+          and abs(extract.relative_phase_deg(-100.0, -5.0, 3) + 85.0) < 1e-12)
+
+    # second- and third-order terms: 0.5 % HD2 and 0.25 % HD3 at 250 uV, so |a2| = 40 and |a3| = 1.6e5,
+    # with each sign from the phase of a memoryless term against a fundamental at -3 deg
+    def point(amplitude, hd2, hd3, psi2, psi3, phase1=-3.0):
+        def wrapped(angle):
+            return (angle + 180.0) % 360.0 - 180.0
+        return {"amplitude_v": amplitude, "thd_pct": math.hypot(hd2, hd3), "hd2_pct": hd2, "hd3_pct": hd3,
+                "h1_phase_deg": phase1, "h2_phase_deg": wrapped(psi2 + 2 * phase1),
+                "h3_phase_deg": wrapped(psi3 + 3 * phase1)}
+
+    def near(pair, a2, a3):
+        return abs(pair[0] / a2 - 1) < 1e-9 and abs(pair[1] / a3 - 1) < 1e-9
+
+    check("terms, both positive", near(extract.harmonic_terms([point(250e-6, 0.5, 0.25, -90, 180)]), 40, 1.6e5))
+    check("terms, both negative", near(extract.harmonic_terms([point(250e-6, 0.5, 0.25, 90, 0)]), -40, -1.6e5))
+    check("terms, mixed signs", near(extract.harmonic_terms([point(250e-6, 0.5, 0.25, -90, 0)]), 40, -1.6e5)
+          and near(extract.harmonic_terms([point(250e-6, 0.5, 0.25, 90, 180)]), -40, 1.6e5))
+    check("terms, phases off the axis", near(extract.harmonic_terms([point(250e-6, 0.5, 0.25, -130, 140)]),
+                                             40, 1.6e5))
+    check("terms, phase wrapped past 180", near(extract.harmonic_terms([point(250e-6, 0.5, 0.25, 90, 180, 170)]),
+                                                -40, 1.6e5))
+
+    # two tones: a2 of 40 and 160, a3 of 1.6e5 and 6.4e5 give the geometric means 80 and 3.2e5, either order
+    low = point(250e-6, 0.5, 0.25, 90, 0)
+    high = point(500e-6, 4.0, 4.0, 90, 0)
+    check("terms, two tones", near(extract.harmonic_terms([low, high]), -80, -3.2e5))
+    check("terms, two tones either order", extract.harmonic_terms([low, high]) == extract.harmonic_terms([high, low]))
+
+    # the sign follows the larger part in line with a memoryless term
+    weak = point(250e-6, 0.1, 0.05, -90, 180)
+    check("terms, sign of the larger part", extract.harmonic_terms([weak, high])[0] < 0
+          and extract.harmonic_terms([high, weak])[1] < 0)
+    check("terms, no harmonic", extract.harmonic_terms([point(250e-6, 0.0, 0.0, 0, 0)]) == (0.0, 0.0))
+    check("terms, no point fails", raises(extract.harmonic_terms, []))
+    check("terms, negative harmonic fails", raises(extract.harmonic_terms, [point(250e-6, -0.5, 0.25, 90, 0)]))
+    check("terms, zero amplitude fails", raises(extract.harmonic_terms, [point(0.0, 0.5, 0.25, 90, 0)]))
+    check("terms, quadrature fails", raises(extract.harmonic_terms, [point(250e-6, 0.5, 0.25, 0, 90)]))
+    lacking = dict(low)
+    del lacking["h2_phase_deg"]
+    check("terms, missing phase fails", raises(extract.harmonic_terms, [lacking]))
+
+    # servo limit, the smaller end in either order
+    check("servo limit known answer", extract.servo_limit(10.4e-12, 9.9e-12) == 9.9e-12)
+    check("servo limit either order", extract.servo_limit(9.9e-12, 10.4e-12) == 9.9e-12)
+    check("servo limit, zero end fails", raises(extract.servo_limit, 0.0, 9.9e-12))
+    check("servo limit, negative end fails", raises(extract.servo_limit, 9.9e-12, -9.9e-12))
+
+    # knee width: 90 % to 50 % of the gain over W ln 9, above and below mid-supply
+    check("knee width known answer", abs(extract.knee_width(0.5, 0.5 - 0.05 * math.log(9)) - 0.05) < 1e-12
+          and abs(extract.knee_width(-0.8, -0.8 + 0.07 * math.log(9)) - 0.07) < 1e-12)
+    check("knee width, 90 % outside fails", raises(extract.knee_width, 0.4, 0.5))
+    check("knee width, sides mixed fails", raises(extract.knee_width, 0.4, -0.1))
+
+    # swing and knees about mid-supply, which must hold the offset
+    ln9 = math.log(9)
+    figures = {"out_high_v": 0.65, "out_low_v": -0.9, "knee_high_v": 0.49, "knee_high_90_v": 0.49 - 0.05 * ln9,
+               "knee_low_v": -0.83, "knee_low_90_v": -0.83 + 0.07 * ln9}
+    limits = extract.swing(figures, 1e-3)
+    check("swing known answer", limits["OUT_HIGH_V"] == 0.65 and limits["OUT_LOW_V"] == -0.9
+          and limits["KNEE_HIGH_V"] == 0.49 and limits["KNEE_LOW_V"] == -0.83
+          and abs(limits["KNEE_HIGH_WIDTH_V"] - 0.05) < 1e-12 and abs(limits["KNEE_LOW_WIDTH_V"] - 0.07) < 1e-12)
+    check("swing, offset past a knee fails", raises(extract.swing, figures, 0.5) and raises(extract.swing, figures, -0.85))
+    check("swing, knee past the end fails", raises(extract.swing, dict(figures, knee_high_v=0.7), 1e-3)
+          and raises(extract.swing, dict(figures, knee_low_v=-0.95), 1e-3))
+    check("swing, swapped ends fail", raises(extract.swing, dict(figures, out_high_v=-0.9, out_low_v=0.65), 1e-3))
+    lacking = dict(figures)
+    del lacking["knee_low_90_v"]
+    check("swing, missing knee fails", raises(extract.swing, lacking, 1e-3))
+
+    # Lambert's W of e^z: w + ln w = z, with W(e) = 1 and W(e^z) = e^z far below
+    check("lambert W known answers", extract.lambert_w_exp(1.0) == 1.0
+          and abs(extract.lambert_w_exp(-40.0) - math.exp(-40.0)) < 1e-30
+          and all(abs(w + math.log(w) - z) < 1e-12 for z in (-29.9, -5.0, 0.0, 0.5, 3.0, 60.0)
+                  for w in [extract.lambert_w_exp(z)]))
+
+    # knee terms against the knee's own curvature, taken numerically, on either side
+    def knee_out(y, knees):
+        return (y - knees["KNEE_HIGH_WIDTH_V"] * extract.lambert_w_exp((y - knees["KNEE_HIGH_V"]) / knees["KNEE_HIGH_WIDTH_V"])
+                + knees["KNEE_LOW_WIDTH_V"] * extract.lambert_w_exp((knees["KNEE_LOW_V"] - y) / knees["KNEE_LOW_WIDTH_V"]))
+
+    def numeric_terms(level, knees, step=1e-3):
+        values = [knee_out(level + k * step, knees) for k in (-2, -1, 0, 1, 2)]
+        first = (values[3] - values[1]) / (2 * step)
+        second = (values[3] - 2 * values[2] + values[1]) / step ** 2
+        third = (values[4] - 2 * values[3] + 2 * values[1] - values[0]) / (2 * step ** 3)
+        return second / (2 * first), third / (6 * first)
+
+    for level in (0.0, 0.3, -0.6):
+        terms = extract.knee_terms(level, limits)
+        numeric = numeric_terms(level, limits)
+        check("knee terms at %g V" % level, abs(terms[0] / numeric[0] - 1) < 1e-3 and abs(terms[1] / numeric[1] - 1) < 1e-2)
+    check("knee terms, sign above and below", extract.knee_terms(0.3, limits)[0] < 0 < extract.knee_terms(-0.6, limits)[0])
+
+    # residual terms: the knees' k2 and k3 after b2 and b3 give back a2 and a3
+    b2, b3 = extract.residual_terms(-20.0, -5e4, 500.0, 0.01, -0.02)
+    check("residual terms known answer", abs(b2 - (-20.0 - 5.0)) < 1e-9
+          and abs(b3 - (-5e4 - 2 * (-25.0) * 500 * 0.01 + 500 ** 2 * 0.02)) < 1e-6)
+    check("residual terms, no knee", extract.residual_terms(-20.0, -5e4, 500.0, 0.0, 0.0) == (-20.0, -5e4))
 
     # two poles, equal and far apart, in both orders
     check("two equal poles", abs(extract.two_pole_corner(1e4, 1e4) - 1e4 * math.sqrt(math.sqrt(2) - 1)) < 1e-3)
@@ -72,14 +172,37 @@ def main():
     check("gain error, model high", abs(extract.gain_error_db(54.2, 54.0) - 0.2) < 1e-9)
     check("gain error, model low", abs(extract.gain_error_db(53.8, 54.0) - 0.2) < 1e-9)
 
-    # parameters from bench figures
+    # THD error, model above and below the transistors by a factor of 2
+    check("thd error, model high", abs(extract.thd_error_db(1.0, 0.5) - 20 * math.log10(2)) < 1e-9)
+    check("thd error, model low", abs(extract.thd_error_db(0.5, 1.0) - 20 * math.log10(2)) < 1e-9)
+    check("thd error, zero fails", raises(extract.thd_error_db, 0.0, 1.0) and raises(extract.thd_error_db, 1.0, 0.0))
+
+    # parameters from bench figures, the terms less the knees' share at the offset
     stage2 = {"y_res_ohm": 4e6, "y_pole_hz": 8e4, "buf_gain": 0.98, "servo_gm_hz": 6e-6,
-              "out_offset_v": -2e-3, "x_v": 0.6}
+              "out_offset_v": -2e-3, "x_v": 0.6, "gate_v": 0.7}
     front = {"ls_gain": 0.85, "core_gm": 1.4e-4, "core_pole_hz": 8e4}
-    fitted = extract.parameters(stage2, front, {"irn_uv": 0.1 * math.sqrt(7600.0)}, {"thd_pct": 0.5})
+    servo = {"servo_i_source_a": 10.4e-12, "servo_i_sink_a": 9.9e-12, "servo_gm_s": 75e-12}
+    noise = {"irn_uv": 0.1 * math.sqrt(7600.0)}
+    fitted = extract.parameters(stage2, front, servo, figures, noise, [low])
+    gain = 0.85 * 1.4e-4 * 4e6 * 0.98
+    k2, k3 = extract.knee_terms(-2e-3, limits)
     check("parameters", fitted["CORE_GM"] == 1.4e-4 and fitted["OFFSET_V"] == -2e-3
           and abs(fitted["LP_HZ"] - 8e4 * math.sqrt(math.sqrt(2) - 1)) < 1e-3
-          and abs(fitted["C3"] - 3.2e5) < 1.0 and sorted(fitted) == sorted(extract.PARAMETERS))
+          and fitted["SERVO_GM_S"] == 75e-12 and fitted["SERVO_I_MAX"] == 9.9e-12
+          and all(fitted[name] == limits[name] for name in limits)
+          and near((fitted["A2"], fitted["A3"]), *extract.residual_terms(-40, -1.6e5, gain, k2, k3))
+          and sorted(fitted) == sorted(extract.PARAMETERS))
+    check("parameters, offset outside the knees fails",
+          raises(extract.parameters, dict(stage2, out_offset_v=0.6), front, servo, figures, noise, [low]))
+
+    # a deck's own .param values replaced once, and a missing one fails
+    deck = "title\n.param amp=125u freq=1k offset=0\nvsp TP VCM dc 0 sin({offset/2} {amp} {freq})\n"
+    check("deck param known answer", extract.deck_with_params(deck, amp="3.75e-4").splitlines()[1]
+          == ".param amp=3.75e-4 freq=1k offset=0")
+    check("deck param, others kept", extract.deck_with_params(deck, freq="300").splitlines()[1:]
+          == [".param amp=125u freq=300 offset=0", "vsp TP VCM dc 0 sin({offset/2} {amp} {freq})"])
+    check("deck param, missing fails", raises(lambda: extract.deck_with_params(deck, level="1")))
+    check("deck param, set twice fails", raises(lambda: extract.deck_with_params(deck + ".param amp=1m\n", amp="1")))
 
     # bench includes rewritten to absolute paths
     with tempfile.TemporaryDirectory() as folder:

@@ -24,25 +24,38 @@ set num_threads=1
 save v(sense) v(vref) i(vgate)
 op
 let i_op = i(vgate)
-if abs(i_op) > 1n
+if abs(i_op) > 100p
   echo "operating point failed: the servo's output current at balance is not picoamps"
 else
   * OUT from 0.5 V below VREF to 0.5 V above it
   dc vsense -0.5 0.5 2m
   let iout = i(vgate)
   let gm = -deriv(iout)
-  meas dc servo_i_source_a max iout
-  meas dc servo_i_sink_a min iout
-  meas dc servo_balance_v when iout=0
-  meas dc servo_gm_s find gm at=servo_balance_v
+  * Measures are named apart from the printed figures, which appear only when all hold.
+  meas dc i_high max iout
+  meas dc i_low min iout
+  * A failed measure keeps its old value, so the balance starts outside the sweep.
+  let balance = 1
+  let gm_balance = 0
+  meas dc balance when iout=0
+  meas dc gm_balance find gm at=balance
   * both ends must be flat, within 2 % of the largest current over the last 50 mV
   let npts = length(iout)
-  let low_step = abs(iout[25] - iout[0]) / servo_i_source_a
-  let high_step = abs(iout[npts - 1] - iout[npts - 26]) / abs(servo_i_sink_a)
-  if low_step > 0.02 | high_step > 0.02
+  let low_step = abs(iout[25] - iout[0]) / i_high
+  let high_step = abs(iout[npts - 1] - iout[npts - 26]) / abs(i_low)
+  let flat = (low_step lt 0.02) and (high_step lt 0.02)
+  let found = (abs(balance) lt 0.1) and (gm_balance gt 0) and (i_high gt 0) and (i_low lt 0)
+  if flat = 0
     echo "servo: the output current is still rising at the ends of the sweep"
-  else
-    let servo_i_sink_a = -servo_i_sink_a
+  end
+  if found = 0
+    echo "servo: no balance point or no transconductance in the sweep"
+  end
+  if flat and found
+    let servo_i_source_a = i_high
+    let servo_i_sink_a = -i_low
+    let servo_gm_s = gm_balance
+    let servo_balance_v = balance
     print servo_i_source_a servo_i_sink_a servo_gm_s servo_balance_v
   end
 end

@@ -32,22 +32,56 @@ let mid = v(vcm)
 if v(out) < mid
   echo "operating point failed: OUT is not at its top with no current into X"
 else
-  dc iin 0 8u 10n
+  dc iin 0 6u 1n
   let mid = v(vcm)[0]
   let out_rel = v(out) - mid
-  meas dc out_high_v max out_rel
-  meas dc out_low_v min out_rel
+  * Measures are named apart from the printed figures, which appear only when all hold.
+  meas dc top max out_rel
+  meas dc bottom min out_rel
+  * gain from X current to OUT, against its value at mid-supply
+  let gain = -deriv(out_rel)
+  meas dc i_mid when out_rel=0
+  meas dc gain_mid find gain at=i_mid
+  let gain_90 = 0.9 * gain_mid
+  let gain_50 = 0.5 * gain_mid
+  * the knees: where the gain has fallen to 90 % and 50 %, above and below mid-supply
+  * A failed measure keeps its old value, so each starts at zero and the order is checked.
+  let high_90 = 0
+  let high_50 = 0
+  let low_90 = 0
+  let low_50 = 0
+  meas dc i_high_90 when gain=gain_90 rise=1
+  meas dc i_high_50 when gain=gain_50 rise=1
+  meas dc i_low_90 when gain=gain_90 fall=last
+  meas dc i_low_50 when gain=gain_50 fall=last
+  meas dc high_90 find out_rel at=i_high_90
+  meas dc high_50 find out_rel at=i_high_50
+  meas dc low_90 find out_rel at=i_low_90
+  meas dc low_50 find out_rel at=i_low_50
   * The top is where M2 is off and the load holds Y at VDD; the bottom must be
   * flat, within 2 mV over the last 0.5 uA of the sweep.
   let npts = length(out_rel)
   let y_top_v = v(y)[0]
   let y_bottom_v = v(y)[npts - 1]
   let top_gap = v(vdd)[0] - y_top_v
-  let bottom_step = abs(out_rel[npts - 1] - out_rel[npts - 51])
-  if top_gap > 10m | bottom_step > 2m
+  let bottom_step = abs(out_rel[npts - 1] - out_rel[npts - 501])
+  let ordered = (bottom lt low_50) and (low_50 lt low_90) and (low_90 lt 0)
+  let ordered = ordered and (0 lt high_90) and (high_90 lt high_50) and (high_50 lt top)
+  let flat = (top_gap lt 10m) and (bottom_step lt 2m)
+  if flat = 0
     echo "swing: OUT does not reach a flat end of its range"
-  else
-    print out_high_v out_low_v y_top_v y_bottom_v
+  end
+  if ordered = 0
+    echo "swing: the knees are not found in order between the ends"
+  end
+  if flat and ordered
+    let out_high_v = top
+    let out_low_v = bottom
+    let knee_high_v = high_50
+    let knee_high_90_v = high_90
+    let knee_low_v = low_50
+    let knee_low_90_v = low_90
+    print out_high_v out_low_v knee_high_v knee_high_90_v knee_low_v knee_low_90_v y_top_v y_bottom_v
   end
 end
 .endc
