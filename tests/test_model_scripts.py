@@ -3,6 +3,7 @@
 
 import math
 import os
+import random
 import subprocess
 import sys
 import tempfile
@@ -14,6 +15,7 @@ import extract  # noqa: E402
 import params  # noqa: E402
 import run_linearity  # noqa: E402
 import run_spikes  # noqa: E402
+import spike_source  # noqa: E402
 import thd_points  # noqa: E402
 
 failed = 0
@@ -244,6 +246,35 @@ def main():
     outside = [math.sin(2 * math.pi * 5e4 * k * step) for k in range(count)]
     check("band rms in band", abs(run_spikes.band_rms(inside, step, 300, 7.9e3) - math.sqrt(0.5)) < 1e-3)
     check("band rms out of band", run_spikes.band_rms(outside, step, 300, 7.9e3) < 1e-3)
+
+    # spike-band gain: 500 times a 1 kHz tone on a 20 Hz field potential and a DC offset
+    spikes = [1e-4 * math.sin(2 * math.pi * 1e3 * k * step) for k in range(count)]
+    riding = [500 * v + 0.15 * math.sin(2 * math.pi * 20 * k * step) + 0.005 for k, v in enumerate(spikes)]
+    check("spike-band gain known answer", abs(run_spikes.spike_band_gain(riding, spikes, step, 300, 7.9e3) - 500) < 0.5)
+    check("spike-band gain, plain rms differs", run_spikes.rms_about_mean(riding) / run_spikes.rms_about_mean(spikes)
+          > 600)
+    check("spike-band gain, lengths differ", stops(run_spikes.spike_band_gain, riding[1:], spikes, step, 300, 7.9e3))
+    check("spike-band gain, nothing in band", stops(run_spikes.spike_band_gain, riding, [0.005] * count, step, 300,
+                                                    7.9e3))
+
+    # a record inside the swing, and one that reaches either end
+    check("inside swing", run_spikes.inside_swing([-0.2, 0.0, 0.3], -0.9, 0.65, 0.01))
+    check("reaches the top", not run_spikes.inside_swing([-0.2, 0.0, 0.645], -0.9, 0.65, 0.01))
+    check("reaches the bottom", not run_spikes.inside_swing([-0.895, 0.0, 0.3], -0.9, 0.65, 0.01))
+    check("empty record fails", stops(run_spikes.inside_swing, [], -0.9, 0.65, 0.01))
+
+    # the recording: offset and field potential alone in the lead-in, then the spikes on them
+    coarse = 1e-5
+    whole, alone, times = spike_source.recording(coarse)
+    lead = int(round(spike_source.LEAD_S / coarse))
+    quarter = int(round(0.25 / spike_source.FIELD_HZ / coarse))
+    check("recording length", len(whole) == lead + len(alone) == int(round((spike_source.LEAD_S + spike_source.STOP_S)
+                                                                           / coarse)))
+    check("recording starts at the offset", whole[0] == spike_source.OFFSET_V)
+    check("field potential peak", abs(whole[quarter] - spike_source.OFFSET_V - spike_source.FIELD_VPP / 2) < 1e-12)
+    check("spikes ride on the background", max(abs(w - g - a) for w, g, a in zip(
+        whole[lead:], spike_source.background(len(whole), coarse)[lead:], alone)) < 1e-15)
+    check("spikes seeded", times == spike_source.spike_times(random.Random(spike_source.SEED)) and len(times) > 50)
 
     # mean spike peak of two spikes of 2 and 4, either sign
     record = [0.0] * 100
