@@ -108,9 +108,10 @@ module boa_channel (
     return w;
   endfunction
 
-  // OUT of the second stage and buffer against its linear value v, both about mid-supply:
-  // where v + W e^((v - KNEE_HIGH_V) / W) = y, which holds half the gain at KNEE_HIGH_V
-  // and 90 % at ln 9 widths inside it, and the same below KNEE_LOW_V.
+  // OUT v of the second stage and buffer against its linear value y, both about mid-supply.
+  // Above, v + W e^((v - KNEE_HIGH_V) / W) = y with W = KNEE_HIGH_WIDTH_V, so that
+  // v = y - W Lambert_W(e^((y - KNEE_HIGH_V) / W)): the gain is half at v = KNEE_HIGH_V
+  // and 90 % at W ln 9 inside it. Below KNEE_LOW_V the same, mirrored.
   function automatic real knee(input real y);
     return y - knee_high_width_v * lambert_w_exp((y - knee_high_v) / knee_high_width_v)
              + knee_low_width_v * lambert_w_exp((knee_low_v - y) / knee_low_width_v);
