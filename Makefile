@@ -51,7 +51,7 @@ crossings: layout
 model-test:
 	sh model/test_model.sh
 
-# one-second spike train through the model, noisy and noiseless
+# one-second spike train on a field potential and an electrode offset through the model, noisy and noiseless
 spikes-model:
 	python3 model/run_spikes.py
 
