@@ -14,7 +14,7 @@ xbias VDD 0 IBIAS PBT PBL NCAS PCAS ISRV PACT boa_bias
 * the channel's working levels (from the stage2 bench)
 * The source on the gate takes the transconductor's whole output current:
 * positive when it sources current into the gate, negative when it sinks.
-vsense SENSE VREF dc 0
+vsense SENSE VREF dc 0 ac 1
 vx X 0 {xv}
 xservo VDD 0 SENSE VREF X ISRV PACT boa_servo
 vgate xservo.gate 0 {gatev}
@@ -27,36 +27,34 @@ let i_op = i(vgate)
 if abs(i_op) > 100p
   echo "operating point failed: the servo's output current at balance is not picoamps"
 else
-  * OUT from 0.5 V below VREF to 0.5 V above it
-  dc vsense -0.5 0.5 2m
+  * transconductance at balance, from a small signal on the sense input
+  ac lin 1 1 1
+  let gm_ac = abs(i(vgate) / v(sense))
+  * OUT from 0.5 V below VREF to 0.5 V above it, in 25 mV steps
+  * (ngspice's HSPICE mode, which the kit needs, solves each point of a dc sweep afresh, so few)
+  dc vsense -0.5 0.5 25m
   let iout = i(vgate)
-  let gm = -deriv(iout)
+  let gm_ac = ac1.gm_ac
   * Measures are named apart from the printed figures, which appear only when all hold.
   meas dc i_high max iout
   meas dc i_low min iout
-  * A failed measure keeps its old value, so the balance starts outside the sweep.
-  let balance = 1
-  let gm_balance = 0
-  meas dc balance when iout=0
-  meas dc gm_balance find gm at=balance
   * both ends must be flat, within 2 % of the largest current over the last 50 mV
   let npts = length(iout)
-  let low_step = abs(iout[25] - iout[0]) / i_high
-  let high_step = abs(iout[npts - 1] - iout[npts - 26]) / abs(i_low)
+  let low_step = abs(iout[2] - iout[0]) / i_high
+  let high_step = abs(iout[npts - 1] - iout[npts - 3]) / abs(i_low)
   let flat = (low_step lt 0.02) and (high_step lt 0.02)
-  let found = (abs(balance) lt 0.1) and (gm_balance gt 0) and (i_high gt 0) and (i_low lt 0)
+  let found = (gm_ac gt 0) and (i_high gt 0) and (i_low lt 0)
   if flat = 0
     echo "servo: the output current is still rising at the ends of the sweep"
   end
   if found = 0
-    echo "servo: no balance point or no transconductance in the sweep"
+    echo "servo: the output current does not change sign over the sweep"
   end
   if flat and found
     let servo_i_source_a = i_high
     let servo_i_sink_a = -i_low
-    let servo_gm_s = gm_balance
-    let servo_balance_v = balance
-    print servo_i_source_a servo_i_sink_a servo_gm_s servo_balance_v
+    let servo_gm_s = gm_ac
+    print servo_i_source_a servo_i_sink_a servo_gm_s
   end
 end
 .endc
