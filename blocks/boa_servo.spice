@@ -102,7 +102,7 @@ xctrim6 TRIM PBL sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * X servo integrator, eleven 30x30 MIM units for 20 pF, to the replica line
 * PACT sits where the actuator gate settles, so the gate starts near its
-* working point at power-up and the loop settles in about half a second.
+* working point at power-up and the loop settles within tens of milliseconds.
 * The bottom plate, c1, sits on PACT so that its substrate coupling stays off the gate.
 xcint1 gate PACT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcint2 gate PACT sky130_fd_pr__cap_mim_m3_1 w=30 l=30

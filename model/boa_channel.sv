@@ -24,6 +24,7 @@ module boa_channel (
   real y_res;
   real lp_hz;
   real buf_gain;
+  real x_servo_hz;
   real servo_gm_hz;
   real servo_gm_s;
   real servo_i_max;
@@ -46,8 +47,11 @@ module boa_channel (
   real gain_db;
   real gain_to_y;
   real f_hp_hz;
+  real f_x_hz;
+  real f_y_hz;
   real f_lp_hz;
   real y_factor;
+  real x_servo_factor;
   real servo_factor;
   real noise_sigma;
 
@@ -56,6 +60,7 @@ module boa_channel (
   real x;
   real i_x;
   real i_servo;
+  real i_x_servo;
   real i_ota;
   real v_y;
   real x_y;
@@ -86,6 +91,15 @@ module boa_channel (
     if (kind == NEGATIVE && !(value < 0.0))
       $fatal(1, "boa_channel: parameter %s must be negative, got %g", name, value);
     return value;
+  endfunction
+
+  // -3 dB point of the nested servos, H = s^2 / (s^2 + a s + a b) with a and b the
+  // X and Y servos' corners in Hz: |H|^2 = 1/2 gives u = f^2 from
+  // u^2 + (2 a b - a^2) u - a^2 b^2 = 0.
+  function automatic real nested_corner(input real a, input real b);
+    real linear;
+    linear = a * a - 2.0 * a * b;
+    return $sqrt((linear + $sqrt(linear * linear + 4.0 * a * a * b * b)) / 2.0);
   endfunction
 
   function automatic real clip(input real value, input real low, input real high);
@@ -123,8 +137,11 @@ module boa_channel (
     noise = noise_sigma * $dist_normal(seed, 0, NOISE_SCALE) / NOISE_SCALE;
     x = vin + noise;
 
-    // sum currents into X: the first stage's, less the servo actuator's
-    i_x = ls_gain * core_gm * x - i_servo;
+    // sum currents into X: the first stage's, less the actuator's
+    i_x = ls_gain * core_gm * x - i_x_servo;
+
+    // X servo: the actuator moves X's current towards the Y servo's demand
+    i_x_servo = i_x_servo + x_servo_factor * (i_x + i_servo);
 
     // settle Y towards its target
     v_y = v_y + y_factor * (y_res * i_x - v_y);
@@ -140,7 +157,7 @@ module boa_channel (
     // servo transconductor, clipped at its largest output current
     i_ota = clip(servo_gm_s * (vout - offset_v), -servo_i_max, servo_i_max);
 
-    // integrate onto the actuator
+    // Y servo: integrate its demand, which the X servo carries to X
     i_servo = i_servo + servo_factor * i_ota / servo_gm_s;
   endtask
 
@@ -152,6 +169,7 @@ module boa_channel (
     y_res = read_parameter("Y_RES", POSITIVE, 0, 0.0);
     lp_hz = read_parameter("LP_HZ", POSITIVE, 0, 0.0);
     buf_gain = read_parameter("BUF_GAIN", POSITIVE, 0, 0.0);
+    x_servo_hz = read_parameter("X_SERVO_HZ", POSITIVE, 0, 0.0);
     servo_gm_hz = read_parameter("SERVO_GM_HZ", POSITIVE, 0, 0.0);
     servo_gm_s = read_parameter("SERVO_GM_S", POSITIVE, 0, 0.0);
     servo_i_max = read_parameter("SERVO_I_MAX", POSITIVE, 0, 0.0);
@@ -182,18 +200,22 @@ module boa_channel (
     gain_to_y = ls_gain * core_gm * y_res;
     gain_midband = gain_to_y * buf_gain;
     gain_db = 20.0 * $log10(gain_midband);
-    f_hp_hz = servo_gm_hz * y_res * buf_gain;
+    f_x_hz = x_servo_hz;
+    f_y_hz = servo_gm_hz * y_res * buf_gain;
+    f_hp_hz = nested_corner(f_x_hz, f_y_hz);
     f_lp_hz = lp_hz;
     y_factor = 1.0 - $exp(-2.0 * PI * lp_hz * step_s);
+    x_servo_factor = 2.0 * PI * x_servo_hz * step_s;
     servo_factor = 2.0 * PI * servo_gm_hz * step_s;
     noise_sigma = noise_vhz * $sqrt(1.0 / (2.0 * step_s));
-    $display("boa_channel: gain %.3f dB, F_HP %.3f Hz, LP_HZ %.1f Hz, step %.1f ns, noise %.3g Vrms a step",
-             gain_db, f_hp_hz, f_lp_hz, step_ns, noise_sigma);
+    $display("boa_channel: gain %.3f dB, F_HP %.3f Hz (X servo %.3f Hz, Y servo %.3f Hz), LP_HZ %.1f Hz, step %.1f ns, noise %.3g Vrms a step",
+             gain_db, f_hp_hz, f_x_hz, f_y_hz, f_lp_hz, step_ns, noise_sigma);
     $display("boa_channel: A2 %.4g /V, A3 %.4g /V2, servo clip at %.3g A (%.1f mV), knees %.3f and %.3f V, swing %.3f to %.3f V",
              a2, a3, servo_i_max, 1.0e3 * servo_i_max / servo_gm_s, knee_low_v, knee_high_v, out_low_v, out_high_v);
 
     // start from rest
     i_servo = 0.0;
+    i_x_servo = 0.0;
     v_y = 0.0;
     vout = 0.0;
     ready = 1;

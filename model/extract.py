@@ -28,7 +28,7 @@ GAIN_AMPLITUDE_V = 100e-6
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 
 # model parameters, in the order the model reads them
-PARAMETERS = ["LS_GAIN", "CORE_GM", "Y_RES", "LP_HZ", "BUF_GAIN", "SERVO_GM_HZ", "SERVO_GM_S",
+PARAMETERS = ["LS_GAIN", "CORE_GM", "Y_RES", "LP_HZ", "BUF_GAIN", "X_SERVO_HZ", "SERVO_GM_HZ", "SERVO_GM_S",
               "SERVO_I_MAX", "OFFSET_V", "OUT_HIGH_V", "OUT_LOW_V", "KNEE_HIGH_V", "KNEE_LOW_V",
               "KNEE_HIGH_WIDTH_V", "KNEE_LOW_WIDTH_V", "NOISE_VHZ", "A2", "A3"]
 
@@ -218,7 +218,8 @@ def parameters(stage2, front, servo, swing_figures, noise, fit_points):
         "Y_RES": stage2["y_res_ohm"],
         "LP_HZ": two_pole_corner(front["core_pole_hz"], stage2["y_pole_hz"]),
         "BUF_GAIN": stage2["buf_gain"],
-        "SERVO_GM_HZ": stage2["servo_gm_hz"],
+        "X_SERVO_HZ": stage2["x_servo_hz"],
+        "SERVO_GM_HZ": y_servo_rate(stage2["y_servo_hz"], stage2["y_res_ohm"], stage2["buf_gain"]),
         "SERVO_GM_S": servo["servo_gm_s"],
         "SERVO_I_MAX": servo_limit(servo["servo_i_source_a"], servo["servo_i_sink_a"]),
         "OFFSET_V": stage2["out_offset_v"],
@@ -229,6 +230,16 @@ def parameters(stage2, front, servo, swing_figures, noise, fit_points):
     k2, k3 = knee_terms(values["OFFSET_V"], values)
     values["A2"], values["A3"] = residual_terms(*harmonic_terms(fit_points), gain, k2, k3)
     return values
+
+
+def y_servo_rate(crossover_hz, y_res_ohm, buf_gain):
+    """Return the Y servo's rate in the model's terms, from its loop's crossover.
+
+    The model's Y servo crosses at SERVO_GM_HZ x Y_RES x BUF_GAIN.
+    """
+    if crossover_hz <= 0 or y_res_ohm <= 0 or buf_gain <= 0:
+        raise ExtractError("the Y servo's crossover, Y_RES and BUF_GAIN must be positive")
+    return crossover_hz / (y_res_ohm * buf_gain)
 
 
 def gain_error_db(model_db, transistor_db):
@@ -327,20 +338,21 @@ def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
 
-    # second stage, buffer and servo, which also give the levels of X and the actuator gate
+    # second stage, buffer and both servos, which also give the levels of X and TRIM
     text = deck_from_template(os.path.join(ROOT, "model", "benches", "stage2.sp"),
                               header=header, netlist=netlist)
     stage2 = parse_figures(simulate("stage2", text, folder),
-                           ["out_offset_v", "x_v", "gate_v", "y_res_ohm", "buf_gain", "servo_gm_hz", "y_pole_hz"])
+                           ["out_offset_v", "x_v", "trim_v", "y_res_ohm", "buf_gain", "y_pole_hz",
+                            "x_servo_hz", "y_servo_hz"])
 
     # level shifters and core, with X held at that level
     text = deck_from_template(os.path.join(ROOT, "model", "benches", "front.sp"),
                               header=header, netlist=netlist, root=ROOT, xv="%.6f" % stage2["x_v"])
     front = parse_figures(simulate("front", text, folder), ["ls_gain", "core_gm", "core_pole_hz"])
 
-    # the servo's transconductor alone over a wide input, X and its gate at their levels
+    # the Y servo's transconductor alone over a wide input, X and TRIM at their levels
     text = deck_from_template(os.path.join(ROOT, "model", "benches", "servo.sp"), header=header,
-                              netlist=netlist, xv="%.6f" % stage2["x_v"], gatev="%.6f" % stage2["gate_v"])
+                              netlist=netlist, xv="%.6f" % stage2["x_v"], trimv="%.6f" % stage2["trim_v"])
     servo = parse_figures(simulate("servo", text, folder), ["servo_i_source_a", "servo_i_sink_a", "servo_gm_s"])
 
     # the highest and lowest OUT of the second stage and buffer

@@ -32,7 +32,7 @@ module measure;
     // wait for the model, then move half a step off its updates
     wait (dut.ready);
     if (!(freq * dut.step_s < 0.5)) $fatal(1, "measure: FREQ %g Hz is above half the sample rate", freq);
-    if (!$value$plusargs("SETTLE=%d", settle)) settle = probe.settle_periods(freq, dut.f_hp_hz);
+    if (!$value$plusargs("SETTLE=%d", settle)) settle = probe.settle_periods(freq, dut.f_y_hz < dut.f_x_hz ? dut.f_y_hz : dut.f_x_hz);
     if (!$value$plusargs("PERIODS=%d", periods)) periods = probe.measure_periods(freq);
     #(dut.step_ns / 2.0);
 

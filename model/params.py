@@ -6,7 +6,7 @@ import re
 import subprocess
 import sys
 
-NAMES = ("LS_GAIN", "CORE_GM", "Y_RES", "LP_HZ", "BUF_GAIN", "SERVO_GM_HZ", "SERVO_GM_S", "SERVO_I_MAX", "OFFSET_V",
+NAMES = ("LS_GAIN", "CORE_GM", "Y_RES", "LP_HZ", "BUF_GAIN", "X_SERVO_HZ", "SERVO_GM_HZ", "SERVO_GM_S", "SERVO_I_MAX", "OFFSET_V",
          "OUT_HIGH_V", "OUT_LOW_V", "KNEE_HIGH_V", "KNEE_LOW_V", "KNEE_HIGH_WIDTH_V", "KNEE_LOW_WIDTH_V", "NOISE_VHZ",
          "A2", "A3")
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))

@@ -18,9 +18,8 @@ module tb_boa_channel;
   localparam real PHASE_LIMIT_DEG = 20.0;
   localparam real CLIP_AMPLITUDE = 4.0e-3;
   localparam real CLIP_LIMIT = 1.0e-3;
-  localparam real SLEW_START = 0.4;
-  localparam real SLEW_FROM = 0.3;
-  localparam real SLEW_TO = 0.2;
+  localparam real SLEW_FROM = 0.1;
+  localparam real SLEW_TO = 0.3;
   localparam real SLEW_LIMIT = 0.05;
   localparam real SLEW_REST_S = 0.2;
   localparam real SLEW_TIMEOUT_S = 0.2;
@@ -60,11 +59,13 @@ module tb_boa_channel;
   // expected figures
   real gain_midband_db;
   real f_hp_hz;
+  real f_x_hz;
+  real f_y_hz;
+  real x_servo_hz;
   real expected;
   real measured;
   real clip_v;
-  real fall_s;
-  real rise_s;
+  real slew_s;
 
   boa_channel dut (
       .vin (vin),
@@ -92,7 +93,7 @@ module tb_boa_channel;
 
   // Run one tone and check that every output sample was a finite number.
   task tone(input real freq, input real amplitude);
-    probe.run(dut.step_ns, freq, amplitude, probe.settle_periods(freq, f_hp_hz), probe.measure_periods(freq));
+    probe.run(dut.step_ns, freq, amplitude, probe.settle_periods(freq, f_y_hz < f_x_hz ? f_y_hz : f_x_hz), probe.measure_periods(freq));
     check({case_name, " finite"}, probe.bad_samples == 0,
           $sformatf("%0d of %0d samples X, NaN or infinite", probe.bad_samples,
                     probe.settle_samples + probe.measure_samples));
@@ -100,6 +101,11 @@ module tb_boa_channel;
 
   function automatic real pole_db(input real ratio);
     return -10.0 * $log10(1.0 + ratio * ratio);
+  endfunction
+
+  // nested servos' high-pass response at f, s^2 / (s^2 + a s + a b) in Hz
+  function automatic real servos_db(input real f);
+    return -10.0 * $log10(((f_x_hz * f_y_hz - f * f) ** 2 + (f_x_hz * f) ** 2) / f ** 4);
   endfunction
 
   function automatic real angle_deg(input real angle);
@@ -130,23 +136,23 @@ module tb_boa_channel;
           $sformatf("gain %.4f, expected %.2f, limit +-%.2f", gain, expected_gain, KNEE_GAIN_LIMIT));
   endtask
 
-  // Hold the input at a level and return the time that OUT, once past from_v, takes
-  // to come back from from_v to to_v; -1 when it does not within the time-out.
-  task slew(input real level, input real from_v, input real to_v, output real seconds);
+  // With the input at rest, return the time that OUT takes on its way from rest towards
+  // OFFSET_V to move from from_v to to_v of it (both taken on OFFSET_V's side); -1 when
+  // it does not within the time-out.
+  task approach(input real from_v, input real to_v, output real seconds);
     real start_ns;
     real stop_ns;
     real limit_ns;
-    bit past;
-    probe.vin = level;
-    past = 0;
+    real side;
+    probe.vin = 0.0;
+    side = offset_v > 0.0 ? 1.0 : -1.0;
     start_ns = -1.0;
     stop_ns = -1.0;
     limit_ns = $realtime + SLEW_TIMEOUT_S * 1.0e9;
     while (stop_ns < 0.0 && $realtime < limit_ns) begin
       #(dut.step_ns);
-      if ($abs(vout) > $abs(from_v)) past = 1;
-      if (past && start_ns < 0.0 && $abs(vout) <= $abs(from_v)) start_ns = $realtime;
-      if (start_ns >= 0.0 && $abs(vout) <= $abs(to_v)) stop_ns = $realtime;
+      if (start_ns < 0.0 && side * vout >= from_v) start_ns = $realtime;
+      if (start_ns >= 0.0 && side * vout >= to_v) stop_ns = $realtime;
     end
     seconds = stop_ns >= 0.0 ? (stop_ns - start_ns) * 1.0e-9 : -1.0;
   endtask
@@ -161,6 +167,7 @@ module tb_boa_channel;
     read_real("Y_RES", y_res);
     read_real("LP_HZ", lp_hz);
     read_real("BUF_GAIN", buf_gain);
+    read_real("X_SERVO_HZ", x_servo_hz);
     read_real("SERVO_GM_HZ", servo_gm_hz);
     read_real("SERVO_GM_S", servo_gm_s);
     read_real("SERVO_I_MAX", servo_i_max);
@@ -176,7 +183,10 @@ module tb_boa_channel;
 
     // form the expected figures from the channel's equations
     gain_midband_db = 20.0 * $log10(ls_gain * core_gm * y_res * buf_gain);
-    f_hp_hz = servo_gm_hz * y_res * buf_gain;
+    f_x_hz = x_servo_hz;
+    f_y_hz = servo_gm_hz * y_res * buf_gain;
+    f_hp_hz = $sqrt((f_x_hz ** 2 - 2.0 * f_x_hz * f_y_hz
+                     + $sqrt((f_x_hz ** 2 - 2.0 * f_x_hz * f_y_hz) ** 2 + 4.0 * f_x_hz ** 2 * f_y_hz ** 2)) / 2.0);
 
     #(dut.step_ns / 2.0);
 
@@ -187,7 +197,7 @@ module tb_boa_channel;
       check("derived f_hp", $abs(dut.f_hp_hz / f_hp_hz - 1.0) < DERIVED_LIMIT,
             $sformatf("model %.6f Hz, formula %.6f Hz", dut.f_hp_hz, f_hp_hz));
       tone(GAIN_FREQ, GAIN_AMPLITUDE);
-      expected = gain_midband_db + pole_db(f_hp_hz / GAIN_FREQ) + pole_db(GAIN_FREQ / lp_hz);
+      expected = gain_midband_db + servos_db(GAIN_FREQ) + pole_db(GAIN_FREQ / lp_hz);
       measured = probe.gain_db;
       check("gain_1k", $abs(measured - expected) <= GAIN_LIMIT_DB,
             $sformatf("%.4f dB, expected %.4f dB, limit +-%.2f dB", measured, expected, GAIN_LIMIT_DB));
@@ -229,7 +239,7 @@ module tb_boa_channel;
     end else if (case_name == "knee_tone") begin
       // With knees at +-K, a tone whose linear OUT reaches K + W peaks at +-K.
       expected = (knee_high_v + knee_high_width_v) / (ls_gain * core_gm * y_res * buf_gain);
-      tone(GAIN_FREQ, expected / $pow(10.0, (pole_db(f_hp_hz / GAIN_FREQ) + pole_db(GAIN_FREQ / lp_hz)) / 20.0));
+      tone(GAIN_FREQ, expected / $pow(10.0, (servos_db(GAIN_FREQ) + pole_db(GAIN_FREQ / lp_hz)) / 20.0));
       check("knee tone high", $abs(probe.max_v - knee_high_v) <= KNEE_TONE_LIMIT,
             $sformatf("highest output %.4f V, expected %.4f V, limit +-%.0f mV", probe.max_v, knee_high_v,
                       1.0e3 * KNEE_TONE_LIMIT));
@@ -237,19 +247,16 @@ module tb_boa_channel;
             $sformatf("lowest output %.4f V, expected %.4f V, limit +-%.0f mV", probe.min_v, knee_low_v,
                       1.0e3 * KNEE_TONE_LIMIT));
     end else if (case_name == "servo_clip") begin
-      // An input step puts OUT far past the transconductor's clip, where the servo
-      // current ramps at its limit: OUT slews at 2 pi F_HP (SERVO_I_MAX / SERVO_GM_S).
+      // From rest, OUT starts far from OFFSET_V, past the Y servo's clip, so the servo
+      // current ramps at its limit and OUT slews at 2 pi F_Y (SERVO_I_MAX / SERVO_GM_S)
+      // towards OFFSET_V, either way by the sign of OFFSET_V. The X servo passes the ramp
+      // on after a lag of about 1 / (2 pi F_X), which is over before OUT reaches SLEW_FROM.
       clip_v = servo_i_max / servo_gm_s;
-      expected = (SLEW_FROM - SLEW_TO) / (2.0 * PI * f_hp_hz * clip_v);
-      slew(SLEW_START / (ls_gain * core_gm * y_res * buf_gain), SLEW_FROM, SLEW_TO, fall_s);
-      check("servo sinking", $abs(fall_s / expected - 1.0) <= SLEW_LIMIT,
-            $sformatf("%.3f ms from %.2f V to %.2f V, expected %.3f ms, limit +-%.0f %%", 1.0e3 * fall_s, SLEW_FROM,
-                      SLEW_TO, 1.0e3 * expected, 100.0 * SLEW_LIMIT));
-      #(SLEW_REST_S * 1.0e9);
-      slew(0.0, -SLEW_FROM, -SLEW_TO, rise_s);
-      check("servo sourcing", $abs(rise_s / expected - 1.0) <= SLEW_LIMIT,
-            $sformatf("%.3f ms from %.2f V to %.2f V, expected %.3f ms, limit +-%.0f %%", 1.0e3 * rise_s, -SLEW_FROM,
-                      -SLEW_TO, 1.0e3 * expected, 100.0 * SLEW_LIMIT));
+      expected = (SLEW_TO - SLEW_FROM) / (2.0 * PI * f_y_hz * clip_v);
+      approach(SLEW_FROM, SLEW_TO, slew_s);
+      check(offset_v > 0.0 ? "servo sourcing" : "servo sinking", $abs(slew_s / expected - 1.0) <= SLEW_LIMIT,
+            $sformatf("%.3f ms from %.2f V to %.2f V towards %.2f V, expected %.3f ms, limit +-%.0f %%",
+                      1.0e3 * slew_s, SLEW_FROM, SLEW_TO, offset_v, 1.0e3 * expected, 100.0 * SLEW_LIMIT));
     end else if (case_name == "offset") begin
       tone(GAIN_FREQ, GAIN_AMPLITUDE);
       measured = probe.mean_v;

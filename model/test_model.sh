@@ -7,7 +7,8 @@ mkdir -p $build
 # fixed parameter set, typed in for the tests and fitted to nothing
 # The servo never clips (1 nA at 75 pS is 13 V), and the knees and swing lie far
 # past the 0.5 V that a 1 mV tone reaches.
-base="+LS_GAIN=0.85 +CORE_GM=1.3e-4 +Y_RES=4.5e6 +LP_HZ=38000 +BUF_GAIN=0.97 +SERVO_GM_HZ=6.0e-6 +SERVO_GM_S=7.5e-11"
+# The X servo's corner (120 Hz) and the Y servo's (26 Hz) are set apart, so that a swap shows.
+base="+LS_GAIN=0.85 +CORE_GM=1.3e-4 +Y_RES=4.5e6 +LP_HZ=38000 +BUF_GAIN=0.97 +X_SERVO_HZ=120 +SERVO_GM_HZ=6.0e-6 +SERVO_GM_S=7.5e-11"
 far="+KNEE_HIGH_V=0.95 +KNEE_LOW_V=-0.95 +KNEE_HIGH_WIDTH_V=0.02 +KNEE_LOW_WIDTH_V=0.02"
 wide="+SERVO_I_MAX=1e-9 +OUT_HIGH_V=1.0 +OUT_LOW_V=-1.0 $far"
 params="$base $wide +OFFSET_V=2.0e-3 +NOISE_VHZ=6.0e-8 +A2=1 +A3=-100"
@@ -30,12 +31,14 @@ knee_params="$knee_params +KNEE_HIGH_WIDTH_V=0.03 +KNEE_LOW_WIDTH_V=0.05 +OFFSET
 knee_tone_params="$base +SERVO_I_MAX=1e-9 +OUT_HIGH_V=0.5 +OUT_LOW_V=-0.5 +KNEE_HIGH_V=0.2 +KNEE_LOW_V=-0.2"
 knee_tone_params="$knee_tone_params +KNEE_HIGH_WIDTH_V=0.02 +KNEE_LOW_WIDTH_V=0.02 +OFFSET_V=0 +NOISE_VHZ=0 +A2=0 +A3=0"
 
-# servo clip at 5 pA, 66.7 mV at 75 pS: OUT slews at 2 pi F_HP 66.7 mV = 11 V/s
-servo_params="$base +SERVO_I_MAX=5e-12 +OUT_HIGH_V=1.0 +OUT_LOW_V=-1.0 $far +OFFSET_V=0 +NOISE_VHZ=0 +A2=0 +A3=0"
+# servo clip at 5 pA, 66.7 mV at 75 pS: from rest OUT slews at 2 pi F_Y 66.7 mV = 11 V/s
+# towards an OFFSET_V of +0.4 V, then of -0.4 V
+servo_params="$base +SERVO_I_MAX=5e-12 +OUT_HIGH_V=1.0 +OUT_LOW_V=-1.0 $far +NOISE_VHZ=0 +A2=0 +A3=0"
 
 # one parameter left out each, and some out of range
-missing_core="+LS_GAIN=0.85 +Y_RES=4.5e6 +LP_HZ=38000 +BUF_GAIN=0.97 +SERVO_GM_HZ=6.0e-6 +SERVO_GM_S=7.5e-11 $wide +OFFSET_V=2.0e-3 +NOISE_VHZ=6.0e-8 +A2=1 +A3=-100"
+missing_core="+LS_GAIN=0.85 +Y_RES=4.5e6 +LP_HZ=38000 +BUF_GAIN=0.97 +X_SERVO_HZ=120 +SERVO_GM_HZ=6.0e-6 +SERVO_GM_S=7.5e-11 $wide +OFFSET_V=2.0e-3 +NOISE_VHZ=6.0e-8 +A2=1 +A3=-100"
 missing_a2="$base $wide +OFFSET_V=2.0e-3 +NOISE_VHZ=6.0e-8 +A3=-100"
+missing_x_servo="+LS_GAIN=0.85 +CORE_GM=1.3e-4 +Y_RES=4.5e6 +LP_HZ=38000 +BUF_GAIN=0.97 +SERVO_GM_HZ=6.0e-6 +SERVO_GM_S=7.5e-11 $wide +OFFSET_V=2.0e-3 +NOISE_VHZ=6.0e-8 +A2=1 +A3=-100"
 missing_clip="$base +OUT_HIGH_V=1.0 +OUT_LOW_V=-1.0 $far +OFFSET_V=2.0e-3 +NOISE_VHZ=6.0e-8 +A2=1 +A3=-100"
 missing_low="$base +SERVO_I_MAX=1e-9 +OUT_HIGH_V=1.0 $far +OFFSET_V=2.0e-3 +NOISE_VHZ=6.0e-8 +A2=1 +A3=-100"
 missing_width="$base +SERVO_I_MAX=1e-9 +OUT_HIGH_V=1.0 +OUT_LOW_V=-1.0 +KNEE_HIGH_V=0.95 +KNEE_LOW_V=-0.95 +KNEE_LOW_WIDTH_V=0.02 +OFFSET_V=2.0e-3 +NOISE_VHZ=6.0e-8 +A2=1 +A3=-100"
@@ -89,9 +92,11 @@ run_case thd-swapped bench thd $thd_swapped_params
 run_case swing bench swing $swing_params
 run_case knee bench knee $knee_params
 run_case knee-tone bench knee_tone $knee_tone_params
-run_case servo-clip bench servo_clip $servo_params
+run_case servo-sourcing bench servo_clip $servo_params +OFFSET_V=0.4
+run_case servo-sinking bench servo_clip $servo_params +OFFSET_V=-0.4
 run_case offset bench offset $offset_params
 run_case missing-parameter expect_stop CORE_GM $build/tb_boa_channel.vvp +CASE=gain_1k $missing_core
+run_case missing-x-servo expect_stop X_SERVO_HZ $build/tb_boa_channel.vvp +CASE=gain_1k $missing_x_servo
 run_case missing-a2 expect_stop A2 $build/tb_boa_channel.vvp +CASE=gain_1k $missing_a2
 run_case missing-servo-clip expect_stop SERVO_I_MAX $build/tb_boa_channel.vvp +CASE=gain_1k $missing_clip
 run_case missing-swing expect_stop OUT_LOW_V $build/tb_boa_channel.vvp +CASE=gain_1k $missing_low

@@ -179,9 +179,16 @@ def main():
     check("thd error, model low", abs(extract.thd_error_db(0.5, 1.0) - 20 * math.log10(2)) < 1e-9)
     check("thd error, zero fails", raises(extract.thd_error_db, 0.0, 1.0) and raises(extract.thd_error_db, 1.0, 0.0))
 
+    # Y servo rate from its crossover: 23.52 Hz over 4 MOhm and 0.98 is 6e-6, and a zero fails
+    check("y servo rate known answer", abs(extract.y_servo_rate(23.52, 4e6, 0.98) - 6e-6) < 1e-12)
+    check("y servo rate, half the crossover halves it",
+          abs(extract.y_servo_rate(11.76, 4e6, 0.98) - 3e-6) < 1e-12)
+    check("y servo rate, zero fails", raises(extract.y_servo_rate, 0.0, 4e6, 0.98)
+          and raises(extract.y_servo_rate, 23.52, 4e6, -0.98))
+
     # parameters from bench figures, the terms less the knees' share at the offset
-    stage2 = {"y_res_ohm": 4e6, "y_pole_hz": 8e4, "buf_gain": 0.98, "servo_gm_hz": 6e-6,
-              "out_offset_v": -2e-3, "x_v": 0.6, "gate_v": 0.7}
+    stage2 = {"y_res_ohm": 4e6, "y_pole_hz": 8e4, "buf_gain": 0.98, "x_servo_hz": 120.0, "y_servo_hz": 23.52,
+              "out_offset_v": -2e-3, "x_v": 0.6, "trim_v": 0.7}
     front = {"ls_gain": 0.85, "core_gm": 1.4e-4, "core_pole_hz": 8e4}
     servo = {"servo_i_source_a": 10.4e-12, "servo_i_sink_a": 9.9e-12, "servo_gm_s": 75e-12}
     noise = {"irn_uv": 0.1 * math.sqrt(7600.0)}
@@ -191,6 +198,7 @@ def main():
     check("parameters", fitted["CORE_GM"] == 1.4e-4 and fitted["OFFSET_V"] == -2e-3
           and abs(fitted["LP_HZ"] - 8e4 * math.sqrt(math.sqrt(2) - 1)) < 1e-3
           and fitted["SERVO_GM_S"] == 75e-12 and fitted["SERVO_I_MAX"] == 9.9e-12
+          and fitted["X_SERVO_HZ"] == 120.0 and abs(fitted["SERVO_GM_HZ"] - 6e-6) < 1e-12
           and all(fitted[name] == limits[name] for name in limits)
           and near((fitted["A2"], fitted["A3"]), *extract.residual_terms(-40, -1.6e5, gain, k2, k3))
           and sorted(fitted) == sorted(extract.PARAMETERS))

@@ -1,4 +1,4 @@
-boa-probe model parameters: the servo transconductor alone, over a wide input
+boa-probe model parameters: the Y servo transconductor alone, over a wide input
 .include {header}
 .include {netlist}
 
@@ -10,30 +10,32 @@ ibias VDD IBIAS 1u
 rvref VCM VREF 10k
 xbias VDD 0 IBIAS PBT PBL NCAS PCAS ISRV PACT boa_bias
 
-* the servo's sense input driven from VREF, X and the actuator gate held at
-* the channel's working levels (from the stage2 bench)
-* The source on the gate takes the transconductor's whole output current:
-* positive when it sources current into the gate, negative when it sinks.
+* the Y servo's sense input driven from VREF, X and its reference held at the
+* channel's working level of X, and TRIM held at its working level (from the
+* stage2 bench)
+* The source on TRIM takes the Y servo's whole output current: positive when
+* it sources current into TRIM, negative when it sinks.
 vsense SENSE VREF dc 0 ac 1
 vx X 0 {xv}
-xservo VDD 0 SENSE VREF X ISRV PACT boa_servo
-vgate xservo.gate 0 {gatev}
+vxref XREF 0 {xv}
+xservo VDD 0 SENSE VREF X X XREF TRIM PBL ISRV PACT boa_servo
+vtrim TRIM 0 {trimv}
 
 .control
 set num_threads=1
-save v(sense) v(vref) i(vgate)
+save v(sense) v(vref) i(vtrim)
 op
-let i_op = i(vgate)
+let i_op = i(vtrim)
 if abs(i_op) > 100p
   echo "operating point failed: the servo's output current at balance is not picoamps"
 else
   * transconductance at balance, from a small signal on the sense input
   ac lin 1 1 1
-  let gm_ac = abs(i(vgate) / v(sense))
+  let gm_ac = abs(i(vtrim) / v(sense))
   * OUT from 0.5 V below VREF to 0.5 V above it, in 25 mV steps
   * (ngspice's HSPICE mode, which the kit needs, solves each point of a dc sweep afresh, so few)
   dc vsense -0.5 0.5 25m
-  let iout = i(vgate)
+  let iout = i(vtrim)
   let gm_ac = ac1.gm_ac
   * Measures are named apart from the printed figures, which appear only when all hold.
   meas dc i_high max iout

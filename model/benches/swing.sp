@@ -15,7 +15,7 @@ xbias VDD 0 IBIAS PBT PBL NCAS PCAS VDD VDD boa_bias
 * At 60 uA/s, Y (4.6 MOhm, about 2 us) lags by under 1 mV. A transient stands in for a
 * dc sweep, since ngspice's HSPICE mode, which the kit needs, solves each sweep point afresh.
 iin 0 X dc 0 pwl(0 0 100m 6u)
-xcs VDD 0 X Y PBL boa_cs
+xcs VDD 0 X Y PBL XREF VDD boa_cs
 
 * buffer into the ADC sampling capacitor
 xbuf VDD 0 Y OUT IBIAS boa_buf
