@@ -3,13 +3,16 @@ boa-probe recording channel
 
 boa-probe is a DC-coupled recording channel for extracellular neural spikes
 on SKY130. It takes a differential electrode signal biased at mid-supply and
-drives a 2 pF ADC sampling capacitor with 54 dB of midband gain, from a 1.62
-to 1.98 V supply at 0 to 70 C, on 33 uA. The gain comes from a PMOS input
-pair whose currents ratioed cascode mirrors copy 1:5 into node X, and from
-one common-source stage. A subthreshold gm-C servo compares the output with
-VREF and feeds a correcting current into X. It holds every DC level, removes
-the electrode offset without an input capacitor or trim, and sets the
-high-pass corner.
+drives a 2 pF ADC sampling capacitor with 53.8 dB of midband gain (the
+specification's 54 +/- 6 dB), from a 1.62 to 1.98 V supply at 0 to 70 C, on
+34 uA. The gain comes from a PMOS input pair whose currents ratioed cascode
+mirrors copy 1:5 into node X, and from one common-source stage. Two
+subthreshold gm-C servos hold every DC level and remove the electrode offset
+without an input capacitor or trim. The X servo holds X against a replica of
+the second stage's input diode and sets the high-pass corner near 120 Hz, so
+field potentials reach OUT 17 to 19 dB down. The Y servo holds OUT at VREF.
+A MIM capacitor at Y sets the low-pass corner near 15 kHz, which limits the
+noise that an ADC at 31.25 kS/s folds into band.
 
 Block diagram
 -------------
@@ -20,14 +23,20 @@ Block diagram
                               |                                                 |                         |
    INN -[level shifter]- LSN -+-------------------------------------------------+-------------------------+- X
                                                                                                           |
-       X -[MN_L diode, M2 common source, weak-inversion PMOS load (boa_cs)]- Y -[lvt follower (boa_buf)]- OUT -- 2 pF
-       ^                                                                                                   |
-       +-- PMOS actuator <- 20 pF integrator on PACT <- symmetric lvt OTA, VREF +, OUT - (boa_servo) -------+
+       X -[MN_L diode, M2 common source, PMOS load, 1.6 pF MIM (boa_cs)]- Y -[lvt follower (boa_buf)]- OUT -- 2 pF
+       ^                                   XREF (one MN_L unit, trim)                                     |
+       |                                    |        ^                                                   |
+       +-- PMOS actuator <- 20 pF <- X servo: X against XREF                                             |
+                                                      +-- trim <- 10.8 pF <- Y servo: OUT against VREF --+
 
 The level shifters (``boa_ls``) move the input common mode down by one lvt
 VGS so that the PMOS pair has headroom at 1.62 V. ``boa_bias`` makes every
-bias line from the 1 uA at IBIAS. The matched core ``boa_core`` is drawn in
-Magic (``doc/layout.rst``); the other blocks are schematics.
+bias line from the 1 uA at IBIAS. Both servos sit in ``boa_servo``, and the
+X reference with its trim device in ``boa_cs``. The X servo sees only the
+few millivolts that X carries, so a plain lvt pair serves it linearly. The Y
+servo sees the whole output swing but crosses near 15 Hz, so its share of
+the distortion in band stays small. The matched core ``boa_core`` is drawn
+in Magic (``doc/layout.rst``); the other blocks are schematics.
 
 Pins
 ----
@@ -104,7 +113,14 @@ The runs are:
   corner at both supply ends and both temperatures, and the passives at their
   other extreme), and ``thd``, ``dc`` and ``cmrr`` on 30 samples at five of
   them.
-* E: ``make spikes-model`` and ``make linearity``, the model's long records.
+* E: ``make spikes-model``, ``make linearity`` and ``make thd-points``, the
+  model's long records and the transistor THD points beside them.
+* F: ``signoff sim signoff/channel.toml BENCH --corner
+  tt,ss_1v62_0c,ff_1v98_70c --samples 0`` for a bench that no row runs at
+  every corner (``noise`` and ``supply`` away from tt, ``sampled_noise``).
+* G: ``make offset-range``, ``ac``, ``dc`` and ``thd`` at electrode offsets
+  of -12, -8, 8 and 12 mV on 30 samples at ss_1v62_0c.
+* H: ``make servo-linearity``, both servo transconductors alone.
 
 Specification figures
 ---------------------
@@ -124,100 +140,100 @@ Min and max are over the three corners unless the row names samples.
      - Source, run
    * - Midband gain at 1 kHz
      - 48 to 60
-     - 53.95
-     - 54.01
-     - 54.06
+     - 53.78
+     - 53.80
+     - 53.81
      - dB
      - extracted, A
-   * - Gain over 30 mismatch samples at tt
-     -
-     - 53.81
-     -
-     - 54.21
+   * - Gain over 30 mismatch samples at tt (``cmrr`` differential gain)
+     - 
+     - 53.59
+     - 
+     - 54.00
      - dB
      - extracted, A
    * - Gain sigma over mismatch (stretch)
      - at most 0.5
-     -
-     - 0.11
-     -
+     - 
+     - 0.12
+     - 
      - dB
      - extracted, A
    * - Passband departure, 300 Hz to 7.9 kHz
      - at most 3
-     - 0.28
-     - 0.30
-     - 0.31
+     - 0.80
+     - 0.80
+     - 0.86
      - dB
      - extracted, A
    * - Output DC from mid-supply, 30 samples at tt
      - at most 150
-     - 0.1
-     - 3.5 (mean)
-     - 11.8
+     - 0.3
+     - 5.2 (mean)
+     - 13.6
      - mV
      - extracted, A
    * - CMRR at 1 kHz, 30 samples at tt
      - at least 60
      - 88.2
-     - 98.0 (mean)
+     - 97.9 (mean)
      - 103.7
      - dB
      - extracted, A
    * - Input-referred noise, 300 Hz to 7.9 kHz
      - at most 8 (tt)
-     - 5.15
-     - 5.54
-     - 6.14
+     - 5.85
+     - 6.44
+     - 7.30
      - uVrms
-     - extracted, A at tt, C at the others
+     - extracted, A at tt, F at the others
    * - Input-referred noise (stretch)
      - at most 5
-     -
-     - 5.54, missed
-     -
+     - 
+     - 6.44, missed
+     - 
      - uVrms
      - extracted, A
    * - THD, 500 uVpp differential at 1 kHz
      - at most 1
-     - 0.031
-     - 0.031
-     - 0.25
+     - 0.045
+     - 0.045
+     - 0.21
      - %
      - extracted, A
    * - THD, 30 samples at ss_1v62_0c
      - at most 1
-     - 0.22
-     -
-     - 0.30
+     - 0.16
+     - 
+     - 0.27
      - %
      - extracted, A
    * - Supply current
      - at most 40 (tt)
-     - 33.0
-     - 33.3
      - 33.5
+     - 33.8
+     - 34.0
      - uA
-     - extracted, A at tt, C at the others
-   * - Spike train, recovered gain
+     - extracted, A at tt, F at the others
+   * - Spike train on a field potential, gain of each of 16 spikes
      - 48 to 60
-     - 53.90
-     - 53.93
-     - 53.97
+     - 53.74
+     - 53.77 to 53.78
+     - 53.80
      - dB
      - extracted, A
-   * - Servo loop phase margin
+   * - Servo loop phase margin, the smaller of the X and Y servos
      - at least 60
-     - 86.2
-     - 86.5
-     - 86.8
+     - 81.3
+     - 81.7
+     - 81.8
      - deg
      - extracted, A
    * - Model against transistors, 1 kHz gain
      - at most 0.5
-     - 0.08
-     - 0.09
-     - 0.14
+     - 0.0005
+     - 0.0005
+     - 0.011
      - dB
      - model and extracted, A
    * - Core mirror gain on real loads
@@ -229,33 +245,174 @@ Min and max are over the three corners unless the row names samples.
      - layout, B
    * - Core DRC and LVS
      - clean, match
-     -
+     - 
      - clean, match
-     -
-     -
+     - 
+     - 
      - layout, B
    * - Core area (reported only)
-     -
-     -
+     - 
+     - 
      - 28,039 (248.5 x 112.8)
-     -
+     - 
      - um2
      - layout, B
 
 The stretch noise row is out of reach at this supply current:
-``doc/design_notes.rst`` gives the attempt and the breakdown.
+``doc/design_notes.rst`` gives the attempts and the breakdown. The noise
+rose from 5.54 to 6.44 uVrms at tt when the X servo took over the high-pass
+corner, since its shot noise reaches X within the loop's bandwidth.
 
-Over the 20 crossings of run D, on the same extracted netlist, the gain
-stays within 53.71 to 54.35 dB, the passband within 0.33 dB, THD at most
-0.29 % (fs_1v62_0c), the noise 5.07 to 6.24 uVrms, the phase margin at least
-85.8 deg and power-up at most 558 ms. With 30 samples at five of them, THD
-stays at most 0.35 %, the output within 16.3 mV of mid-supply and CMRR at
-least 79.8 dB.
+The crossings of run D were last run before the servo was split in two, on
+the channel whose high-pass corner was 23 to 33 Hz. ``doc/design_notes.rst``
+keeps those figures. They have not been run on the present channel.
 
 .. figure:: plot_gain.png
    :width: 90%
 
    Gain against frequency at the three corners, extracted (``make plots``).
+
+Recording conditions
+--------------------
+
+These rows are the project's own. They hold the channel under the inputs
+that a recording brings, in run A at the three corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 10 10 10 10 18
+
+   * - Figure
+     - Limit
+     - ss_1v62_0c
+     - tt
+     - ff_1v98_70c
+     - Unit
+     - Source, run
+   * - High-pass corner (-3 dB from the 1 kHz gain)
+     - 80 to 200
+     - 108.9
+     - 119.4
+     - 125.3
+     - Hz
+     - extracted, A (``hp_corner``)
+   * - Low-pass corner (-3 dB from the 1 kHz gain)
+     - 12 to 20
+     - 15.03
+     - 15.40
+     - 15.29
+     - kHz
+     - extracted, A (``lp_corner``)
+   * - THD of a 500 uVpp 1 kHz tone on a 1 mVpp 20 Hz field potential, worst of four windows
+     - at most 1
+     - 0.39
+     - 0.14
+     - 0.15
+     - %
+     - extracted, A (``thd_field_potential``)
+   * - The field potential alone at OUT
+     - 
+     - 68
+     - 61
+     - 57
+     - mVpp
+     - extracted, A (``lfp``)
+   * - THD, 500 uVpp differential at 300 Hz
+     - at most 1
+     - 0.18
+     - 0.074
+     - 0.13
+     - %
+     - extracted, A (``thd_300hz``)
+   * - Power-up, supply ramp to OUT within 150 mV of mid-supply
+     - at most 1500
+     - 38.6
+     - 18.3
+     - 6.3
+     - ms
+     - extracted, A
+   * - Peak supply current after power-up
+     - at most 40
+     - 33.5
+     - 33.8
+     - 34.0
+     - uA
+     - extracted, A
+   * - Model's high-pass corner
+     - 80 to 200
+     - 126.7
+     - 138.5
+     - 145.7
+     - Hz
+     - model, A
+   * - Model against transistors, THD at 1.5 mVpp and 1 kHz
+     - at most 3
+     - 1.71
+     - 0.61
+     - 1.27
+     - dB
+     - model and extracted, A
+
+The field-potential bench (``benches/lfp.sp``) runs twice, with the tone
+and without it, and ``benches/tone_windows.py`` takes the tone's THD from
+the difference over one tone period in four windows, 1, 13, 26 and 38 ms
+into the field potential's second period. Before the servo was split, the
+same case gave 3.4 % at ss_1v62_0c.
+
+The high-pass response is that of the two servos nested, a second order
+below the corner, so a 20 Hz field potential reaches OUT 17 to 19 dB below
+the 1 kHz gain (``make plots``, gain curve). The X servo's own loop crosses
+at 141 to 162 Hz and the Y servo's at 15 to 16 Hz (``stability``).
+
+Electrode offset
+----------------
+
+The X servo's PMOS actuator takes up the electrode offset and the first
+stage's own offset at X. It only sources current, so the range is wider on
+the positive side. Run G holds these on every one of 30 samples at
+ss_1v62_0c:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Electrode offset
+     - -12 mV
+     - -8 mV
+     - +8 mV
+     - +12 mV
+   * - Gain at 1 kHz, dB
+     - 53.54 to 53.97
+     - 53.57 to 54.00
+     - 53.48 to 53.92
+     - 53.42 to 53.86
+   * - Passband departure, dB
+     - at most 0.93
+     - at most 0.91
+     - at most 0.83
+     - at most 0.94
+   * - Output DC from mid-supply, mV
+     - at most 17.6
+     - at most 17.6
+     - at most 17.6
+     - at most 17.6
+   * - THD at 1 kHz, %
+     - at most 0.26
+     - at most 0.26
+     - at most 0.27
+     - at most 0.27
+   * - High-pass corner, Hz
+     - 33 to 56
+     - 59 to 83
+     - 120 to 148
+     - 130 to 160
+
+So the channel holds an electrode offset of +-12 mV on every sample with the
+specification's rows met, but on the negative side the high-pass corner
+falls as the actuator's current falls: below the 80 Hz of the ``hp_corner``
+row from about -8 mV. Field potentials then reach OUT less attenuated. At
+nominal, the gain and passband rows hold from -16 mV (ss_1v62_0c) or -18 mV
+(tt) to beyond +20 mV (run C). A wider range needs a bidirectional
+actuator.
 
 Integration figures
 -------------------
@@ -273,93 +430,95 @@ ADC.
      - ff_1v98_70c
      - Unit
      - Source, run
-   * - High-pass corner (-3 dB)
-     - 22.5
-     - 26.8
-     - 31.9
-     - Hz
-     - extracted, A (``ac``)
-   * - Low-pass corner (-3 dB)
-     - 39.3
-     - 37.7
-     - 34.6
-     - kHz
-     - extracted, C
+   * - Input-referred noise, 300 Hz to 7.9 kHz, with the aliases of an ADC at 31.25 kS/s
+     - 6.70
+     - 7.38
+     - 8.31
+     - uVrms
+     - extracted, F (``sampled_noise``)
+   * - The part of it folded in from above 15.6 kHz
+     - 3.26
+     - 3.59
+     - 3.98
+     - uVrms
+     - extracted, F
    * - Output noise, 10 Hz to 100 kHz
-     - 6.10
-     - 6.57
-     - 7.19
+     - 4.97
+     - 5.49
+     - 6.19
      - mVrms
      - extracted, C
    * - The same, referred to the input by the 1 kHz gain
-     - 12.2
-     - 13.1
-     - 14.2
+     - 10.2
+     - 11.2
+     - 12.6
      - uVrms
      - extracted, C
    * - Noise efficiency factor, 300 Hz to 7.9 kHz
-     - 14.4
-     - 14.1
-     - 13.7
+     - 16.2
+     - 16.3
+     - 16.2
      -
      - extracted, C
    * - PSRR at 1 kHz
-     - 54.7
+     - 54.6
      - 61.0
-     - 60.8
+     - 60.9
      - dB
      - extracted, C
-   * - Electrode DC offset held, negative side
-     - -16
-     - -18
-     - beyond -20
-     - mV
-     - extracted, C
-   * - Electrode DC offset held, positive side
-     - beyond 20
-     - beyond 20
-     - beyond 20
-     - mV
-     - extracted, C
-   * - Power-up, supply ramp to OUT within 150 mV of mid-supply
-     - 553
-     - 452
-     - 355
-     - ms
-     - extracted, A
-   * - Peak supply current after power-up
-     - 33.0
-     - 33.3
-     - 33.5
-     - uA
-     - extracted, A
    * - Recovery after a 20 mV, 20 ms input overload
-     - 10.9
-     - 14.3
-     - 17.6
+     - 5.3
+     - 4.8
+     - 4.6
      - ms
      - extracted, C
+   * - X servo's input swing for 500 uVpp at 1 kHz
+     - 1.82
+     - 1.77
+     - 1.72
+     - mVpp
+     - extracted, A (``thd``)
 
-The low-pass corner is set by the mirrors' gate capacitance and the Y node,
-not by a designed filter. An ADC that samples at tens of kS/s folds the
-output noise between 7.9 kHz and its Nyquist frequency into band: the
-channel's noise to 100 kHz is about 2.4 times its in-band noise. Place an
-anti-alias filter ahead of the ADC, or sample fast and filter digitally.
-
-The offset rows give the largest electrode DC offset in 1 mV steps, up to
-20 mV either way, at which the gain and passband rows still hold (``ac`` at
-``offset``). The servo's actuator nears the end of its range first on the
-negative side, where the high-pass corner falls below 10 Hz from -12 mV at
-ss_1v62_0c before the rows fail.
+``benches/sampled_noise.py`` folds the output noise density of ``.noise``,
+from 10 Hz to 1 MHz, into 300 Hz to 7.9 kHz as an ADC sampling OUT at
+31.25 kS/s would, and refers each part to the input by the gain at the
+frequency where it lands. It leaves out the ADC's own noise. Before the
+capacitor at Y the same figure was 9.9 uVrms at tt.
 
 PSRR is lowest at ss_1v62_0c, because the second stage's PMOS load, whose
 gate follows VDD, has the least headroom there and its output conductance
-carries the supply onto Y. Above the high-pass corner the servo does not
+carries the supply onto Y. Above the high-pass corner the servos do not
 correct it.
 
-After an overload the servo's integrator has moved only as far as its
-10 pA output allows during the overload, so recovery takes about as long as
-the overload did, less than the 20 ms here.
+After an overload the X servo takes up the first stage's excursion within
+a few of its time constants, so recovery takes about 5 ms.
+
+Servo transconductors alone (run H), driven at 1 kHz with each loop closed
+at DC through 1 GOhm:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_1v62_0c
+     - tt
+     - ff_1v98_70c
+   * - X servo, Gm at +-10 mV against +-1 mV
+     - 0.993
+     - 0.994
+     - 0.996
+   * - X servo, output THD at +-1 mV
+     - 0.013 %
+     - 0.008 %
+     - 0.013 %
+   * - Y servo, Gm at +-125 mV against +-1 mV
+     - 0.78
+     - 0.80
+     - 0.84
+   * - Y servo, Gm at +-250 mV against +-1 mV
+     - 0.52
+     - 0.55
+     - 0.60
 
 .. figure:: plot_noise.png
    :width: 90%
@@ -379,23 +538,25 @@ and mirror bank appear together.
    * - Group (both sides)
      - uVrms, 300 Hz to 7.9 kHz
    * - core: input pair and 1:5 mirror bank
-     - 4.15
+     - 4.23
+   * - servos, their replica and reference lines
+     - 3.21
    * - level-shifter followers
-     - 2.30
+     - 2.35
    * - fold mirror
-     - 1.82
+     - 1.84
    * - second stage (MN_L, M2)
-     - 1.45
+     - 1.48
    * - level-shifter sinks
-     - 1.18
-   * - servo and its replica line
-     - 0.88
+     - 1.20
    * - Y load and its bias line
-     - 0.77
+     - 0.79
+   * - second stage, other devices
+     - 0.27
    * - bias lines
      - 0.14
    * - total
-     - 5.54
+     - 6.44
 
 The real-number model
 ---------------------
@@ -407,19 +568,29 @@ a 1 us step in Icarus. Its equations are those of the channel:
 * midband gain = LS_GAIN x CORE_GM x Y_RES x BUF_GAIN (level shifter, the
   pair's transconductance through the 1:5 mirrors, the second stage's
   transresistance, the buffer);
-* high-pass corner = SERVO_GM_HZ x Y_RES x BUF_GAIN, from the servo's
-  integrating transconductance;
+* the X servo, which moves X's current towards the Y servo's demand at the
+  rate of its own corner X_SERVO_HZ;
+* the Y servo, which integrates OUT's distance from its balance point at
+  SERVO_GM_HZ x Y_RES x BUF_GAIN, its current clipped at SERVO_I_MAX;
+* so a high-pass response s^2 / (s^2 + a s + a b), with a and b the X and Y
+  servos' corners;
 * one low-pass corner LP_HZ, the -3 dB point of the core's and the second
   stage's poles;
-* an output offset OFFSET_V, the servo's balance point;
-* an input noise NOISE_VHZ, white, drawn by ``$dist_normal`` at a fixed seed;
-* a third-order compression x - C3 x^3 at the input.
+* second- and third-order terms A2 and A3 at Y, fitted with their signs to
+  the ``thd`` bench's HD2, HD3 and phases at 500 uVpp, less the knees'
+  share;
+* knees where the second stage's gain halves, and a swing clip, from a
+  swing bench;
+* an output offset OFFSET_V, the Y servo's balance point;
+* an input noise NOISE_VHZ, white, drawn by ``$dist_normal`` at a fixed seed.
 
 The model bench (``model`` in ``signoff/channel.toml``, run A) simulates, at
 each corner, the level shifters and core into X, the second stage with the
-buffer and servo, the channel's ``noise`` bench for the density and its
-``thd`` bench, to which C3 is fitted. It then runs the model at 1 kHz and
-the whole channel's ``ac`` bench, and prints their distance.
+buffer and both servos (each loop broken in turn for its corner), the Y
+servo's transconductor alone, the swing of the second stage and buffer, the
+channel's ``noise`` bench for the density and its ``thd`` bench for the fit.
+It then runs the model at 1 kHz against the channel's ``ac`` bench, and at
+1.5 mVpp, a tone not used in the fit, against the ``thd`` bench.
 
 .. list-table::
    :header-rows: 1
@@ -440,49 +611,84 @@ the whole channel's ``ac`` bench, and prints their distance.
      - 117
      - uS
    * - Y_RES
-     - 4.28
-     - 4.60
-     - 5.06
+     - 4.27
+     - 4.59
+     - 5.05
      - MOhm
    * - BUF_GAIN
      - 0.988
      - 0.988
      - 0.987
      - V/V
+   * - X_SERVO_HZ
+     - 141.4
+     - 153.8
+     - 161.8
+     - Hz
+   * - Y servo corner (SERVO_GM_HZ x Y_RES x BUF_GAIN)
+     - 14.9
+     - 15.5
+     - 16.3
+     - Hz
+   * - SERVO_I_MAX
+     - 8.4
+     - 10.0
+     - 11.9
+     - pA
    * - High-pass corner
-     - 23.3
-     - 27.7
-     - 32.9
+     - 126.7
+     - 138.5
+     - 145.7
      - Hz
    * - LP_HZ
-     - 40.3
-     - 38.8
-     - 35.7
+     - 14.9
+     - 15.2
+     - 15.1
      - kHz
    * - OFFSET_V
-     - 5.4
-     - 1.0
-     - -6.3
+     - 5.0
+     - 0.6
+     - -6.8
      - mV
    * - NOISE_VHZ
-     - 59
-     - 64
-     - 70
+     - 67
+     - 74
+     - 84
      - nV/sqrt(Hz)
+   * - A2
+     - -10.7
+     - 3.6
+     - 7.7
+     - 1/V
+   * - A3
+     - -2.53e4
+     - -1.10e4
+     - -6.89e3
+     - 1/V2
    * - Model gain at 1 kHz
-     - 53.87
-     - 53.92
-     - 53.93
+     - 53.77
+     - 53.80
+     - 53.80
      - dB
    * - Transistor gain at 1 kHz
-     - 53.95
-     - 54.01
-     - 54.06
+     - 53.78
+     - 53.80
+     - 53.81
      - dB
+   * - Model THD at 1.5 mVpp and 1 kHz
+     - 3.52
+     - 0.40
+     - 0.30
+     - %
+   * - Transistor THD at 1.5 mVpp and 1 kHz
+     - 2.89
+     - 0.38
+     - 0.26
+     - %
 
-The model's gain lies 0.08 to 0.14 dB below the channel's, because each
-block bench holds its neighbours' nodes a little differently from the
-channel. Its high-pass corner is 0.7 to 1.0 Hz above the channel's.
+The model's high-pass corner lies 18 to 20 Hz above the channel's ``ac``
+figure. The model takes each servo's corner from that servo's loop in the
+block bench, while the channel's corner is read off the whole response.
 
 The model's long records (run E, tt parameters from
 ``model/params_tt.txt``):
@@ -493,29 +699,23 @@ The model's long records (run E, tt parameters from
    * - Record
      - Figure
      - Result
-   * - One-second spike train, 95 spikes of 60 to 100 uV
-     - recovered gain
-     - 53.89 dB
+   * - One-second spike train on a 1 mVpp 20 Hz field potential and a 5 mV
+       electrode offset, 60 to 100 uV spikes
+     - gain in 300 Hz to 7.9 kHz
+     - 53.78 dB
    * -
-     - mean spike peak at OUT
-     - 38.1 mV
-   * -
-     - spike peak over output noise, model band (to 39 kHz)
-     - 13.8 dB
+     - spike peak over output noise, model band
+     - 16.6 dB
    * -
      - spike peak over output noise, 300 Hz to 7.9 kHz
-     - 22.9 dB
+     - 21.9 dB
    * - Linearity sweep at 1 kHz, from 100 uVpp
      - 1 % THD point, model
-     - 2.8 mVpp
+     - 1.78 mVpp
    * -
-     - 1 % THD point, transistors (``make thd-points``)
-     - between 1 and 2 mVpp at tt and ss_1v62_0c
-
-The model's compression is a cubic fitted at 500 uVpp, where the channel's
-distortion is mostly second harmonic from the Y stage. It therefore
-understates the THD above about 1 mVpp, where the output nears its swing
-limit of about 1.2 Vpp at ss_1v62_0c. Use the transistor points there.
+     - 1 % THD, transistors (``make thd-points``)
+     - between 1 and 2 mVpp at tt (0.10 % at 1 mVpp, 1.45 % at 2 mVpp),
+       near 1 mVpp at ss_1v62_0c (0.85 % at 1 mVpp)
 
 .. figure:: plot_linearity.png
    :width: 90%
@@ -526,8 +726,8 @@ limit of about 1.2 Vpp at ss_1v62_0c. Use the transistor points there.
 .. figure:: plot_spikes.png
    :width: 90%
 
-   A stretch of the one-second spike train through the model, with noise
-   (``make plot-spikes``).
+   A stretch of the one-second spike train on its field potential through the
+   model, with noise (``make plot-spikes``).
 
 Layout
 ------
@@ -544,13 +744,14 @@ side. ``doc/layout.rst`` gives the floorplan.
 What was not run
 ----------------
 
-* Only ``boa_core`` is drawn. The other blocks, the wiring between blocks
-  and the 20 pF integrator are schematics with estimated loads, so the
-  channel's area is not known yet.
+* Only ``boa_core`` is drawn in the figures above. The other blocks, the
+  wiring between blocks and the integrators are schematics with estimated
+  loads.
 * Extraction is capacitance only.
 * ngspice has no periodic noise. The noise figures come from ``.noise`` at
   the operating point, and transient benches are noiseless.
-* PSRR, overload, the offset range and the noise to 100 kHz were run at the
-  three corners only, and without mismatch.
-* Mismatch was run at tt for the gain, offset and CMRR rows, and at
-  ss_1v62_0c for THD, plus the five crossings of run D.
+* PSRR, overload and the noise to 100 kHz were run at the three corners
+  only, and without mismatch. The offset range over mismatch was run at
+  ss_1v62_0c only.
+* The field-potential and 300 Hz rows were run without mismatch.
+* The corner crossings (run D) were not rerun after the servo was split.

@@ -249,6 +249,10 @@ noise spans 5.07 to 6.24 uVrms.
 Corner crossings
 ----------------
 
+The runs in this section were made on the channel before its servo was
+split in two (see "Servo under a field potential" below), when its
+high-pass corner was 23 to 33 Hz.
+
 Every channel bench was run once at the crossings that the
 specification's ranges allow, from a configuration that adds these corners
 to ``signoff/channel.toml`` (``tests/crossings.toml``), with ``make crossings``,
@@ -317,20 +321,26 @@ The row now holds the corner at 60 Hz, about twice the design's 23 to
 33 Hz. The servo's share of THD at 1 kHz scales with the corner, and at
 60 Hz the 300 Hz point still lies within 0.2 dB of the 1 kHz gain.
 
+With the servo split, the model carries both servos nested as in the
+channel, and its row holds the corner within 80 to 200 Hz, the band of the
+channel's own ``hp_corner`` row. The same fault, now on the X servo's
+integrator, moves the model's corner to 409 to 429 Hz over the three
+corners (``signoff sim`` on a patched copy), so the row still catches it.
+
 Where the channel differs from the plan's figures
 -------------------------------------------------
 
-* Gain at tt is 54.0 dB. The weak-inversion Y load sets it through its
+* Gain at tt is 53.8 dB. The weak-inversion Y load sets it through its
   length (53.0 dB at 8 um, 53.9 dB at 16 um with the first buffer), and
   each step up costs THD at ss_1v62_0c.
-* Noise at tt is 5.54 uVrms, close to the plan's 5.5 uVrms, but with a
-  different split (see the noise attempt above). The first cut gave
-  7.16 uVrms.
-* Supply current is 33.3 uA at tt, against the plan's 32 uA, because the
-  level shifters run at 3 uA a side and the servo's replica line takes
-  0.5 uA.
-* The high-pass corner is 23 to 32 Hz over the three corners, below the
-  plan's 80 Hz, because the servo's share of THD scales with it.
+* Noise at tt is 6.44 uVrms, against the plan's 5.5 uVrms, because the X
+  servo adds 3.2 uVrms (see the noise attempt and the servo split above).
+* Supply current is 33.8 uA at tt, against the plan's 32 uA, because the
+  level shifters run at 3 uA a side and the servo's replica and X
+  reference lines take 0.5 uA each.
+* The high-pass corner is 109 to 125 Hz, inside the 80 to 200 Hz band set
+  for recordings on field potentials, and it is set by the X servo rather
+  than by a servo on OUT.
 
 Servo under a field potential
 -----------------------------
@@ -487,10 +497,11 @@ give 15.0 to 15.4 kHz, and the 7.9 kHz point stays within 1.0 dB of the
 Simulator options on the new servo
 ----------------------------------
 
-The R8 check ran ``ac`` (nominal) and ``dc`` (30 samples) at ff_1v98_70c
+``make options-check`` ran ``ac`` and ``dc`` (30 samples) at ff_1v98_70c
 once with ``signoff/channel.toml`` and once from a copy with gmin and
-abstol at 1e-16. The high-pass corner moved from 146.957 to 146.955 Hz and
-the worst output offset from 21.655 to 21.649 mV, both by less than 0.1 %.
+abstol at 1e-16. The high-pass corner moved from 125.2526 to 125.2533 Hz
+and the worst output offset from 21.567 to 21.562 mV, both by less than
+0.1 %.
 
 Benches
 -------

@@ -6,7 +6,9 @@ parts: ordinary operation, limits and mode changes, and the budgets. Each
 finding R1 to R9 was fixed in the plan and is covered by a run. A second
 reading of the plan added case S1. The first landed channel was then read
 as netlists and benches and run at extra corners and samples, which gave
-F1 to F4. Unless a row names another command, the figures come from
+F1 to F4, and the second landed channel under the inputs that a recording
+brings (spikes and tones on field potentials, electrode offsets, an ADC),
+which gave G1 to G5. Unless a row names another command, the figures come from
 ``signoff run signoff/channel.toml`` (whole, the corners of
 ``signoff/channel.limits.toml``, the drawn core extracted and the other
 blocks as schematics) or from ``signoff sim signoff/channel.toml BENCH
@@ -95,8 +97,9 @@ blocks as schematics) or from ``signoff sim signoff/channel.toml BENCH
      - gmin and abstol at 1e-15 in ``[spice]`` of ``signoff/channel.toml``.
        A bench whose operating point fails prints no figure.
      - ``make options-check``: ``ac`` and ``dc`` (30 samples) at
-       ff_1v98_70c, again from a copy of the configuration with 1e-16.
-       OPTIONS_RESULT
+       ff_1v98_70c, again from a copy of the configuration with 1e-16,
+       on the present servos: the high-pass corner moved from 125.2526 to
+       125.2533 Hz and the worst out_error from 21.567 to 21.562 mV.
    * - R9
      - The actuator's range depends on the fold's matching.
      - moderate
@@ -137,18 +140,85 @@ blocks as schematics) or from ``signoff sim signoff/channel.toml BENCH
      - The low-pass corner is set by parasitics, and an ADC folds the
        output noise above 7.9 kHz into band.
      - moderate
-     - f_high and the output noise to 100 kHz are given in the datasheet,
-       with advice on an anti-alias filter. A defined band limit is later
-       work.
-     - ``make datasheet-figures``: f_high 34.6 to 39.3 kHz, output noise to
-       100 kHz 6.1 to 7.2 mVrms (12.2 to 14.2 uVrms at the input), in
-       ``doc/datasheet.rst``.
+     - Two 20x20 MIM units at Y set the corner near 15 kHz. The
+       ``sampled_noise`` bench folds the output noise to 1 MHz into band as
+       an ADC at 31.25 kS/s would, through ``benches/sampled_noise.py``.
+     - Row ``lp_corner`` (12 to 20 kHz): 15.0 to 15.4 kHz. ``sampled_noise``
+       at tt: 7.38 uVrms with the aliases (6.45 in band, 3.59 aliased).
+       Passband row with both corners at their ends: at most 0.86 dB.
    * - F4
      - The actuator covers only about +-8 mV of electrode DC offset, and
        recovery after power-up or an overload takes up to about a second.
      - moderate
-     - Both are stated in the datasheet with their runs. The replica-line
-       integrator (F1) shortened power-up. A fast-settle mode is later work.
+     - Both are stated in the datasheet with their runs. Both servos'
+       integrators return to bias lines near their working points (R7).
      - ``make datasheet-figures``: the gain and passband rows hold from -16
-       mV to beyond +20 mV of electrode offset, and recovery after a 20 mV,
-       20 ms overload takes 11 to 18 ms. ``powerup``: at most 553 ms.
+       mV (ss_1v62_0c) to beyond +20 mV of electrode offset, and recovery
+       after a 20 mV, 20 ms overload takes 4.6 to 5.3 ms. ``powerup``: at
+       most 39 ms. See G3 for the range over mismatch.
+   * - G1
+     - A 500 uVpp 1 kHz tone on a 1 mVpp 20 Hz field potential reached
+       3.4 % THD at ss_1v62_0c, because the 23 to 32 Hz corner passed the
+       field potential at nearly full gain and the Y load ran out of
+       headroom.
+     - serious
+     - The high-pass corner rose to 109 to 125 Hz, set by an X servo that
+       sees only X's few millivolts, and a Y servo at about 15 Hz holds the
+       output level. The field potential reaches OUT 17 to 19 dB down.
+     - Row ``thd_field_potential`` (``benches/lfp.sp``, four windows over
+       the field potential's period, the tone taken as the difference from
+       a run without it, through ``benches/tone_windows.py``): 0.14 % at
+       tt, 0.39 % at ss_1v62_0c, 0.15 % at ff_1v98_70c. Row ``hp_corner``.
+   * - G2
+     - The servo OTA was linear over only about +-45 mV against +-125 mV in
+       band, so it rectified the tone and its THD share grew as f_HP / f.
+     - serious
+     - The swing is kept off the transconductor that sets the corner: the
+       X servo compares X with XREF and sees 1.6 to 1.8 mVpp. The Y servo
+       sees the whole swing, but its crossover near 15 Hz keeps its share
+       small. A stack of diode levels for +-250 mV of linear range did not
+       fit at 1.62 V (``doc/design_notes.rst``).
+     - Row ``thd_300hz``: 0.07 % at tt, 0.18 % at ss_1v62_0c, 0.13 % at
+       ff_1v98_70c. ``thd`` prints the X servo's input swing. ``make
+       servo-linearity``: the X servo's Gm at +-10 mV is within 0.7 % of
+       its small-signal Gm. ``servo_stability``: 81 deg (Y) and 88 deg (X).
+       ``powerup``: at most 39 ms. R8 rerun as above.
+   * - G3
+     - The electrode offset range was stated without mismatch.
+     - moderate
+     - ``dc`` and ``thd`` take an ``offset`` parameter, and ``make
+       offset-range`` runs ``ac``, ``dc`` and ``thd`` at -12, -8, 8 and
+       12 mV on 30 samples at ss_1v62_0c. The range is stated in the
+       datasheet.
+     - At +-12 mV on every sample: gain 53.42 to 53.97 dB, passband at most
+       0.94 dB, OUT within 17.6 mV of mid-supply, THD at most 0.27 %. The
+       high-pass corner falls to 59 to 83 Hz at -8 mV and 33 to 56 Hz at
+       -12 mV, as the actuator's current falls.
+   * - G4
+     - The model fitted all its distortion as third harmonic and had no
+       servo or swing limit, so its 1 % THD point was 2.8 mVpp against 1 to
+       2 mVpp.
+     - moderate
+     - Second- and third-order terms fitted with their signs from the
+       ``thd`` bench's HD2, HD3 and phases, output knees and swing from a
+       swing bench, the Y servo's current limit from a servo bench, and
+       the nested X and Y servos, each corner from its loop in a block
+       bench.
+     - Row ``model_thd`` (model against transistors at 1.5 mVpp and 1 kHz,
+       a tone not used in the fit): 0.61 dB at tt, 1.71 dB at ss_1v62_0c,
+       1.27 dB at ff_1v98_70c. Row ``model_hp_corner``
+       (80 to 200 Hz): 126.7 to 145.7 Hz. ``make linearity``: 1 % THD at
+       1.78 mVpp in the model at tt, against 0.10 % at 1 mVpp and 1.45 % at
+       2 mVpp on the transistors (``make thd-points``).
+   * - G5
+     - The function rows drove spikes on a quiet electrode, so they
+       repeated the ``ac`` gain.
+     - moderate
+     - The spike train rides on a 1 mVpp 20 Hz field potential and a 5 mV
+       electrode offset. The bench runs with and without the spikes and
+       takes each spike's gain from the difference, slot by slot.
+     - Rows ``function_tt`` and ``function`` on 16 spikes at each corner:
+       53.74 to 53.80 dB, spread at most 0.023 dB. On a copy with the
+       buffer's body on VSS (``tests/faults/buffer_body_on_vss.patch``),
+       ``signoff sim ... function --corner ss_1v62_0c`` read 52.43 to
+       52.58 dB, with a spread of 0.15 dB.

@@ -2,21 +2,26 @@
 
 boa-probe is a low-power recording channel for extracellular neural spikes on
 SKY130. It takes a differential electrode signal biased at mid-supply and
-drives a 2 pF ADC sampling capacitor with 54 dB of nominal midband gain, from
-a 1.62 to 1.98 V supply at 0 to 70 C. The gain comes from ratioed cascode
-current mirrors (1:5) and one common-source stage. A subthreshold gm-C servo
-holds the high-impedance node X, and with it every DC level, so the channel
-needs no input capacitor and no trim. The matched core (the input pair and
-its mirror bank) is drawn in Magic and runs extracted in every bench.
+drives a 2 pF ADC sampling capacitor with 54 dB of nominal midband gain
+(53.8 dB as built), from a 1.62 to 1.98 V supply at 0 to 70 C. The gain
+comes from ratioed cascode current mirrors (1:5) and one common-source
+stage. Two subthreshold gm-C servos hold every DC level, so the channel
+needs no input capacitor and no trim. The X servo holds the high-impedance
+node X and sets the high-pass corner near 120 Hz, and the Y servo holds OUT
+at VREF. Two MIM units at Y set the low-pass corner near 15 kHz. The
+matched core (the input pair and its mirror bank) is drawn in Magic and runs
+extracted in every bench.
 
 ```
  INP -[LS]- LSP -+  PMOS pair, 1:5 high-swing cascode       +- fold mirror (1:1, low-voltage cascode) -+
                  |  NMOS mirrors (boa_core)                  |                                          |
  INN -[LS]- LSN -+-------------------------------------------+------------------------------------------+-- X
                                                                                                             |
-      X -[MN_L diode, M2 common source, weak-inversion PMOS load (boa_cs)]- Y -[lvt follower, body on OUT (boa_buf)]- OUT -- 2 pF
-      ^                                                                                                              |
-      +---- PMOS actuator <- 20 pF MIM to PACT <- symmetric lvt OTA, 16:1 output (VREF +, OUT -) (boa_servo) --------+
+      X -[MN_L diode, M2 common source, weak-inversion PMOS load, 1.6 pF MIM (boa_cs)]- Y -[lvt follower, body on OUT (boa_buf)]- OUT -- 2 pF
+      ^                                    ^ XREF (one MN_L unit and its trim)                                                  |
+      |                                    |                                                                                    |
+      +- PMOS actuator <- 20 pF <- X servo: lvt pair, X against XREF ---+                                                      |
+                                           Y servo: symmetric lvt OTA, OUT against VREF -> 10.8 pF -> trim at XREF <-----------+
 ```
 
 ## Ports
@@ -35,8 +40,8 @@ its mirror bank) is drawn in Magic and runs extracted in every bench.
 |---|---|
 | `blocks/` | the seven leaf cells, one hand-written subcircuit a file |
 | `layout/` | `boa_core.tcl`, the Magic script that draws the matched core, and `plot_core.py`, which draws its picture |
-| `top/` | `boa_channel.spice`, which wires the leaves (and `boa_channel_loop`, the same channel with the servo's sense input on its own port for the loop-gain bench) |
-| `benches/` | one ngspice deck a bench, the electrode model, the noise breakdown and sampled noise scripts and the datasheet's curve decks |
+| `top/` | `boa_channel.spice`, which wires the leaves (and `boa_channel_loop`, the same channel with each servo's sense input on its own port for the loop-gain bench) |
+| `benches/` | one ngspice deck a bench, the electrode model, the noise breakdown, sampled noise and windowed THD scripts and the datasheet's curve decks |
 | `model/` | `boa_channel.sv`, the real-number model, its benches and tests, `extract.py` (the model bench) and the long-record scripts |
 | `signoff/` | `channel.toml` (the channel), `core.toml` (the drawn core), the copy of the locked limits, `pending` and the p-well junction model bridge |
 | `doc/` | `datasheet.rst`, `design_review.rst`, `port_note.rst`, `design_notes.rst`, `layout.rst`, the plots and their scripts |
@@ -55,54 +60,39 @@ mismatch samples at tt where a row asks for them, at ss_1v62_0c for
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
-| Midband gain at 1 kHz | 48 to 60 dB | 53.95 to 54.06 dB | all corners | extracted core |
-| Passband departure, 300 Hz to 7.9 kHz | at most 3 dB | 0.31 dB worst | ff_1v98_70c | extracted core |
-| Output DC from mid-supply | at most 150 mV | 11.8 mV worst | tt, 30 samples | extracted core |
+| Midband gain at 1 kHz | 48 to 60 dB | 53.78 to 53.81 dB | all corners | extracted core |
+| Passband departure, 300 Hz to 7.9 kHz | at most 3 dB | 0.86 dB worst | ss_1v62_0c | extracted core |
+| Output DC from mid-supply | at most 150 mV | 13.6 mV worst | tt, 30 samples | extracted core |
 | CMRR at 1 kHz | at least 60 dB | 88.2 dB worst | tt, 30 samples | extracted core |
-| Input-referred noise, 300 Hz to 7.9 kHz (.noise) | at most 8 uVrms | 5.54 uVrms | tt | extracted core |
-| THD, 500 uVpp at 1 kHz | at most 1 % | 0.25 % worst | ss_1v62_0c | extracted core |
-| THD under mismatch (own row) | at most 1 % | 0.30 % worst | ss_1v62_0c, 30 samples | extracted core |
-| Supply current | at most 40 uA | 33.3 uA | tt | extracted core |
-| Spike train on a 1 mVpp 20 Hz field potential and a 5 mV electrode offset, gain of each spike | 48 to 60 dB | 53.84 to 53.93 dB at tt, 53.40 dB worst | ss_1v62_0c | extracted core |
-| Servo loop phase margin | at least 60 deg | 86.2 deg worst | ff_1v98_70c | extracted core |
-| Model against transistors, 1 kHz gain | at most 0.5 dB | 0.14 dB worst | ff_1v98_70c | model and extracted core |
-| Model's high-pass corner (own row) | at most 60 Hz | 23.3 to 32.9 Hz | all corners | model |
-| Power-up settling to within 150 mV (own row) | at most 1500 ms | 553 ms worst | ss_1v62_0c | extracted core |
-| Peak supply current after power-up (own row) | at most 40 uA | 33.5 uA worst | ff_1v98_70c | extracted core |
-| Gain sigma over mismatch (stretch) | at most 0.5 dB | 0.11 dB | tt, 30 samples | extracted core |
-| Noise (stretch) | at most 5 uVrms | 5.54 uVrms, missed | tt | extracted core |
+| Input-referred noise, 300 Hz to 7.9 kHz (.noise) | at most 8 uVrms | 6.44 uVrms | tt | extracted core |
+| THD, 500 uVpp at 1 kHz | at most 1 % | 0.21 % worst | ss_1v62_0c | extracted core |
+| THD under mismatch (own row) | at most 1 % | 0.27 % worst | ss_1v62_0c, 30 samples | extracted core |
+| Supply current | at most 40 uA | 33.8 uA | tt | extracted core |
+| Spike train on a 1 mVpp 20 Hz field potential and a 5 mV electrode offset, gain of each of 16 spikes | 48 to 60 dB | 53.77 to 53.78 dB at tt, 53.74 to 53.80 dB | all corners | extracted core |
+| Servo loop phase margin, the smaller of the two servos | at least 60 deg | 81.3 deg worst | ss_1v62_0c | extracted core |
+| Model against transistors, 1 kHz gain | at most 0.5 dB | 0.011 dB worst | ss_1v62_0c | model and extracted core |
+| High-pass corner (own row) | 80 to 200 Hz | 108.9 to 125.3 Hz | all corners | extracted core |
+| Low-pass corner (own row) | 12 to 20 kHz | 15.0 to 15.4 kHz | all corners | extracted core |
+| THD of a 500 uVpp 1 kHz tone on a 1 mVpp 20 Hz field potential, worst window (own row) | at most 1 % | 0.39 % worst | ss_1v62_0c | extracted core |
+| THD, 500 uVpp at 300 Hz (own row) | at most 1 % | 0.18 % worst | ss_1v62_0c | extracted core |
+| Model's high-pass corner (own row) | 80 to 200 Hz | 126.7 to 145.7 Hz | all corners | model |
+| Model against transistors, THD at 1.5 mVpp (own row) | at most 3 dB | 1.71 dB worst | ss_1v62_0c | model and extracted core |
+| Power-up settling to within 150 mV (own row) | at most 1500 ms | 38.6 ms worst | ss_1v62_0c | extracted core |
+| Peak supply current after power-up (own row) | at most 40 uA | 34.0 uA worst | ff_1v98_70c | extracted core |
+| Gain sigma over mismatch (stretch) | at most 0.5 dB | 0.12 dB | tt, 30 samples | extracted core |
+| Noise (stretch) | at most 5 uVrms | 6.44 uVrms, missed | tt | extracted core |
 | Core mirror gain (own row, `core.toml`) | 4.75 to 5.25 | 4.98 to 5.00 | all corners | extracted core alone |
 | Core DRC and LVS (`core.toml`) | clean, match | clean, match | | layout |
 | Core area (reported only) | | 28,039 um2 (248.5 x 112.8 um) | | layout |
 
-The high-pass corner is 27 Hz at tt (23 Hz at ss_1v62_0c, 32 Hz at
-ff_1v98_70c) and the low-pass corner 38 kHz at tt, both from the `ac` bench.
-The datasheet adds the integration figures (PSRR, output noise to 100 kHz,
-NEF, electrode offset range, overload recovery) and the model's long
-records. `make crossings` runs every bench at 20 more corners;
-`doc/design_notes.rst` has its results. The noise stretch row is missed, and
-`doc/design_notes.rst` records the attempt.
-
-The spike train row comes from `signoff sim signoff/channel.toml function
---corner tt,ss_1v62_0c,ff_1v98_70c --samples 0`, run once at each corner
-after the bench moved onto the field potential. Each of its 16 spikes is
-judged, and the spread between them (0.09 dB at tt, 0.51 dB at ss_1v62_0c,
-0.11 dB at ff_1v98_70c) shows how much the field potential bends the gain.
-
-The `sampled_noise` bench prints and gates nothing. It folds the output
-noise density to 1 MHz into 300 Hz to 7.9 kHz as an ADC sampling OUT at
-31.25 kS/s would, and refers each part to the input by the gain where it
-lands. `signoff sim signoff/channel.toml sampled_noise --corner
-tt,ss_1v62_0c,ff_1v98_70c --samples 0` gives these figures.
-
-| Corner | In band (uVrms) | Aliases (uVrms) | Sampled, `sampled_irn_uv` (uVrms) |
-|---|---|---|---|
-| tt | 5.65 | 8.16 | 9.92 |
-| ss_1v62_0c | 5.25 | 7.62 | 9.26 |
-| ff_1v98_70c | 6.26 | 8.76 | 10.77 |
-
-Its in-band figure is about 2 % above the `noise` row's, because the
-`noise` bench's 20-a-decade sweep ends at 7.54 kHz.
+The datasheet adds the recording figures (the electrode offset held over
+30 samples at ss_1v62_0c, the noise with the aliases of an ADC at
+31.25 kS/s, 7.38 uVrms at tt), the integration figures (PSRR, output noise
+to 100 kHz, NEF, overload recovery) and the model's long records. The
+noise stretch row is missed, and `doc/design_notes.rst` records the
+attempts. `make crossings` runs every bench at 20 more corners; its
+recorded results are from the channel before its servo was split, and it
+has not been rerun since.
 
 ## Sign-off
 
@@ -137,6 +127,10 @@ also need matplotlib (`python3 -m pip install matplotlib`).
   integration figures and plots, and `make thd-points`, `make plot-linearity`
   and `make plot-spikes` the model's plots.
 - `make crossings` runs every bench at the corner crossings.
+- `make offset-range` runs `ac`, `dc` and `thd` at electrode offsets of
+  -12 to +12 mV on 30 samples at ss_1v62_0c, `make servo-linearity` drives
+  both servo transconductors alone, and `make options-check` reruns `ac` and
+  `dc` at ff_1v98_70c with the simulator's tolerances ten times tighter.
 
 The long records, the datasheet runs and the crossings run outside CI and
 take minutes each.
