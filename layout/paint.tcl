@@ -60,3 +60,11 @@ proc device {type name x y args} {
     magic::gencell sky130::sky130_fd_pr__$type $name {*}$args
 }
 
+
+# Label a port on a small square of metal, numbered in the schematic's order
+proc port_label {name number layer x y} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    label $name c $layer
+    port make $number
+    port use [expr {$name eq "VSS" ? "ground" : "signal"}]
+}
