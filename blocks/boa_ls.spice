@@ -64,8 +64,4 @@ xsn6_3 sn6_3 IBIAS sn6_2 VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd
 xsn6_2 sn6_2 IBIAS sn6_1 VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsn6_1 sn6_1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* estimated wire loads
-cw_lsp LSP VSS 30f
-cw_lsn LSN VSS 30f
-
 .ends boa_ls
