@@ -34,7 +34,4 @@ xsk_1 sk_1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.5
 dpw OUT VDD sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=1440 pj=212
 ddn VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=1900 perim=220
 
-* estimated wire loads
-cw_out OUT VSS 30f
-
 .ends boa_buf
