@@ -38,7 +38,7 @@ let gain = mag(v(out) / v(y))
 let cin = imag((v(ys) - v(y)) / 1e6 / v(y)) / (2 * pi * frequency)
 let gain_1k = gain[0]
 let gain_100k = gain[2]
-let cin_ff = cin[0] * 1e15
+let cin_ff = real(cin[0]) * 1e15
 
 if op1.ok
   let shift_mv = op1.shift_mv
