@@ -40,6 +40,7 @@ let gain_1k = gain[0]
 let gain_100k = gain[2]
 let cin_ff = real(cin[0]) * 1e15
 
+* report, or nothing if the operating point is off
 if op1.ok
   let shift_mv = op1.shift_mv
   let follower_ua = op1.follower_ua
