@@ -36,7 +36,7 @@ set pair_pitch 10.64
 set upper_offset 4.87
 set pairs 7
 set row_order {dummy p n n p p n n p p n n p dummy}
-set vss_x 2.2
+set vss_x -2.2
 set ibias_x -1.0
 set trunk_x(p) 82.3
 set trunk_x(n) 83.0
@@ -47,7 +47,7 @@ set tap_end [expr {$stack_end + 0.35}]
 # its drain stripe on the right and its gate contact on top.
 set follower_order {dummy p n n p p n n p dummy}
 set follower_pitch 8.98
-set follower_x [expr {-$vss_x}]
+set follower_x $vss_x
 set follower_y [expr {$pairs * $pair_pitch + 0.85}]
 set follower_end [expr {$follower_x + 9 * $follower_pitch + 8.58}]
 set line_ls(p) [expr {$follower_y + 2.5}]
@@ -100,7 +100,7 @@ for {set row 0} {$row < 2 * $pairs} {incr row} {
             set x [expr {$k * $step}]
             rect m1 [expr {$x + 0.03}] $stripe_y0 [expr {$x + 0.26}] $stripe_y1
         }
-        rect m1 [expr {-$vss_x + 0.25}] $gate_y0 [expr {$stack_end - 0.31}] $gate_y1
+        rect m1 [expr {$vss_x + 0.25}] $gate_y0 [expr {$stack_end - 0.31}] $gate_y1
         continue
     }
 
@@ -119,9 +119,9 @@ for {set row 0} {$row < 2 * $pairs} {incr row} {
 for {set pair 0} {$pair <= $pairs} {incr pair} {
     set y [expr {$pair * $pair_pitch}]
     set x1 [expr {$pair == $pairs ? $follower_end : $tap_end}]
-    tap p [expr {-$vss_x}] $y $x1 [expr {$y + 0.5}]
+    tap p $vss_x $y $x1 [expr {$y + 0.5}]
 }
-tap p [expr {-$vss_x}] 0 [expr {-$vss_x + 0.5}] [expr {$pairs * $pair_pitch + 0.5}]
+tap p $vss_x 0 [expr {$vss_x + 0.5}] [expr {$pairs * $pair_pitch + 0.5}]
 
 # Draw the IBIAS trunk and the two stack-top trunks up to their follower lines
 rect m2 [expr {$ibias_x - 0.16}] 0.5 [expr {$ibias_x + 0.16}] [expr {($pairs - 1) * $pair_pitch + 6.5}]
@@ -171,7 +171,7 @@ load boa_ls
 
 # Label the ports in the schematic's order
 port_label VDD 1 m2 [expr {$follower_x + 1.0}] $line_vdd
-port_label VSS 2 m1 [expr {-$vss_x + 0.25}] 20.0
+port_label VSS 2 m1 [expr {$vss_x + 0.25}] 20.0
 port_label INP 3 m3 [expr {$follower_x + 1.0}] $line_in(p)
 port_label INN 4 m3 [expr {$follower_x + 1.0}] $line_in(n)
 port_label LSP 5 m2 [expr {$follower_x + 1.0}] $line_ls(p)
