@@ -5,9 +5,9 @@
 #    18.5  +--------------------------------------------------+
 #          | n-well ring with its n-tap ring (VDD)            |
 #          |  +--------------------------------------------+  |
-#          |  | isolated p-well, 90 by 16, over the deep   |  |
-#          |  | n-well: 16 follower units, each between    |  |
-#          |  | two p-tap strips (OUT), under the Y, VDD   |  |
+#          |  | isolated p-well (OUT), 90 by 16, over the  |  |
+#          |  | deep n-well, with 16 follower units, each  |  |
+#          |  | between two p-tap strips, under the Y, VDD |  |
 #          |  | and OUT lines (met2)                       |  |
 #          |  +--------------------------------------------+  |
 #      0   +--------------------------------------------------+

@@ -64,6 +64,7 @@ set stacks(n) 0
 puts "boa_ls: drawing the sink pairs"
 load boa_ls_tree
 
+# Place and wire the sink rows, the lower row of each pair first
 for {set row 0} {$row < 2 * $pairs} {incr row} {
     set pair [expr {$row / 2}]
     set unit [lindex $row_order $row]
@@ -115,7 +116,7 @@ for {set row 0} {$row < 2 * $pairs} {incr row} {
     via1 $trunk_x($unit) $stub_y
 }
 
-# Draw the substrate strips: one under each pair, one over the last, and the VSS strip
+# Draw a substrate strip under each pair and over the last, and the VSS strip that joins them
 for {set pair 0} {$pair <= $pairs} {incr pair} {
     set y [expr {$pair * $pair_pitch}]
     set x1 [expr {$pair == $pairs ? $follower_end : $tap_end}]
@@ -131,8 +132,8 @@ foreach side {p n} {
 
 puts "boa_ls: drawing the follower row"
 
-# Place the followers and wire each: source to its side's line, drain to VDD,
-# gate up to its side's input line
+# Place the followers, and wire each source to its side's line, each drain to
+# VDD and each gate up to its side's input line
 set units(p) 0
 set units(n) 0
 for {set j 0} {$j < 10} {incr j} {
