@@ -60,3 +60,10 @@ proc device {type name x y args} {
     magic::gencell sky130::sky130_fd_pr__$type $name {*}$args
 }
 
+# Label a port on metal in the top cell, numbered in the schematic's order
+proc port_label {name number layer x y} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    label $name c $layer
+    port make $number
+    port use [expr {$name eq "VSS" ? "ground" : ($name eq "VDD" ? "power" : "signal")}]
+}
