@@ -25,9 +25,4 @@ xfb4 FB OUTA VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=5 ad=14.5 as=14.5 pd=100.58 
 xfca OUTA PCAS FA VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xfcb X PCAS FB VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* estimated wire loads
-cw_outa OUTA VDD 20f
-cw_fa FA VDD 10f
-cw_fb FB VDD 10f
-
 .ends boa_fold
