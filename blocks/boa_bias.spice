@@ -74,13 +74,4 @@ xsnk_irep_3 irep_3 IBIAS irep_2 VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=
 xsnk_irep_2 irep_2 IBIAS irep_1 VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsnk_irep_1 irep_1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* estimated wire loads
-cw_ibias IBIAS VSS 20f
-cw_pbt PBT VSS 15f
-cw_pbl PBL VSS 10f
-cw_ncas NCAS VSS 15f
-cw_pcas PCAS VSS 10f
-cw_isrv ISRV VSS 10f
-cw_pact PACT VSS 10f
-
 .ends boa_bias
