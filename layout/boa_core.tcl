@@ -254,12 +254,6 @@ flatten boa_core
 load boa_core
 
 # Label the ports in the schematic's order
-proc port_label {name number layer x y} {
-    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    label $name c $layer
-    port make $number
-    port use [expr {$name eq "VSS" ? "ground" : "signal"}]
-}
 port_label TAIL 1 m2 [expr {$pair_x + 2.0}] $line_tail
 port_label LSP 2 m2 [expr {$pair_x + 1.0}] $top_lsp
 port_label LSN 3 m2 [expr {$pair_x + 1.0}] $top_lsn
