@@ -21,7 +21,7 @@ spikes:
 clean:
 	rm -rf build
 
-.PHONY: layout layout-plot
+.PHONY: layout layout-plot buf-devices
 
 # drawn cells from their Magic scripts, into build/layout
 # The leaves come first, since the channel macro reads their cells.
@@ -36,6 +36,12 @@ layout:
 		grep "^$$cell:" build/layout/$$cell.log; \
 		test -s build/layout/$$cell.mag && test -s build/layout/$$cell.gds || exit 1; \
 	done
+
+# the drawn buffer against its schematic without the deep n-well junctions
+buf-devices: layout
+	grep -v -E '^(dpw|ddn) ' blocks/boa_buf.spice > build/boa_buf_devices.spice
+	test $$(grep -c -E '^(dpw|ddn) ' blocks/boa_buf.spice) -eq 2
+	$(SIGNOFF) run tests/buf_devices.toml
 
 # picture of the drawn core for doc/layout.rst
 layout-plot: layout
