@@ -1,3 +1,56 @@
+======
+Layout
+======
+
+Every leaf of the channel is drawn by a short Magic Tcl script under
+``layout/``, from the kit's device generators, one generated device for
+each device of the leaf's schematic, with its own wiring of plain
+rectangles and vias. The scripts share a few paint helpers in
+``layout/paint.tcl``. ``make layout`` builds every drawn cell into
+``build/layout/`` and prints each cell's size. The GDS and all extraction
+output stay in ``build/`` and are never committed. Each drawn leaf has a
+configuration of kind analog of its own in ``signoff/``, with DRC, LVS and
+one row on that leaf alone, and the channel's benches run on the extracted
+leaves that ``signoff/channel.toml`` lists with a layout key.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Area (um2)
+     - Budget (um2)
+     - Configuration
+   * - ``boa_core``
+     - 248.45 x 112.80
+     - 28,025
+     - 28,000
+     - ``signoff/core.toml``
+   * - ``boa_ls``
+     - 89.40 x 101.75
+     - 9,096
+     - 8,000
+     - ``signoff/boa_ls.toml``
+   * - ``boa_fold``
+     - 56.35 x 66.60
+     - 3,753
+     - 5,000
+     - ``signoff/boa_fold.toml``
+   * - ``boa_bias``
+     - 84.34 x 151.39
+     - 12,768
+     - 10,000
+     - ``signoff/boa_bias.toml``
+   * - ``boa_buf``
+     - 92.86 x 24.88
+     - 2,310
+     - 3,000
+     - ``signoff/boa_buf.toml``
+
+The sizes are those that ``make layout`` prints. The level shifters and the
+bias take more than their budgets, by their dummies and by the Y-load line's
+6,400 um2 of gate.
+
 boa_core layout
 ===============
 
@@ -306,3 +359,677 @@ line of output unit oa3 to its INA track, so the gates of that unit's upper
 two devices float. The ``[[fault]]`` entry of ``signoff/core.toml`` rebuilds
 the layout with ``make layout`` and expects LVS to fail, which it does in
 the sign-off run above.
+
+boa_ls layout
+=============
+
+``boa_ls`` holds the two input level shifters of ``blocks/boa_ls.spice``.
+Each side is a follower of four W25 L8 lvt units, fed by six bias stacks of
+four W4 L20 devices in series on the IBIAS gate line. ``layout/boa_ls.tcl``
+draws it from the kit's device generators, one generated device for each
+device of the schematic, with dummies, taps and its own wiring.
+
+Floorplan
+---------
+
+The follower row stands on top, and the sink array fills the rest of the
+cell below it.
+
+The follower row holds ten units 8.98 um apart. Each unit is 8.58 um wide and
+25.57 um tall, with its source stripe on the left, its drain stripe on the
+right and its gate contact on top. Met2 lines for LSP, LSN and VDD run across
+the row, and the INP and INN lines run in met3 near its top. Substrate tap
+strips run along the row above and below it.
+
+The sink array holds seven pairs of rows. Each row is one bias stack, 81.45 um
+long, whose four units share their contacts 20.29 um apart. Its foot (VSS) is
+on the left and its top on the right. The two rows of a pair face each other
+with their gate lines, 0.3 um apart, and a substrate tap strip runs under
+each pair and over the last. A VSS strip on the left joins the tap strips.
+Each gate line meets the IBIAS trunk (met2) on the left. Each stack top meets
+its side's trunk (met2) on the right, which rises to its side's line in the
+follower row.
+
+Unit order
+~~~~~~~~~~
+
+P is the INP side, N the INN side and D a dummy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Array
+     - Units
+   * - follower row, left to right
+     - D P N N P P N N P D
+   * - sink pairs, bottom to top, lower row first
+     - D P, N N, P P, N N, P P, N N, P D
+
+Both orders are ABBA, so each side has its centroid at the centre of its
+array, and a linear gradient shifts both sides alike. All follower units face
+the same way, so both sides see the same source and drain direction. Every
+sink row has a tap strip on one side and its partner's gate line on the
+other. The dummy rows give the outer real rows the partner that the inner rows
+have, and the dummy units do the same at the ends of the follower row.
+
+The dummies have every terminal on VSS, and LVS drops them as shorted
+devices. The tap strips keep every diffusion within 15 um of a tap, the
+latch-up distance that Magic's rules check.
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - VDD
+     - met2
+     - line across the middle of the follower row
+   * - VSS
+     - met1
+     - substrate strip on the left of the sink array
+   * - INP, INN
+     - met3
+     - lines near the top of the follower row
+   * - LSP, LSN
+     - met2
+     - lines across the bottom of the follower row, joined to their trunks
+   * - IBIAS
+     - met2
+     - trunk on the left of the sink array
+
+Area
+----
+
+The cell is 89.40 um wide and 101.75 um tall, 9,096 um2 as ``make layout``
+prints it. The sign-off run gives ``boa_ls.area_um2`` = 9144.3. The two dummy
+units and the two dummy rows hold about 1,200 um2 of device area, which puts
+the cell over the 8,000 um2 that the channel macro's budget gives the level
+shifters.
+
+Sign-off
+--------
+
+Run the whole check from the project's root::
+
+    make layout
+    signoff run signoff/boa_ls.toml
+
+The run writes ``build/signoff/boa_ls/report.json`` and ends in SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC, the kit's KLayout deck and Magic's full rules
+     - no violation
+   * - LVS, Magic's extraction against ``blocks/boa_ls.spice``
+     - 56 devices and 7 ports match, after the 10 dummy devices are dropped
+   * - Wiring capacitance (pex)
+     - 431 fF
+   * - Offset row (``ls_side_offset``, -2 to 2 mV)
+     - met at all three corners, below 2e-9 mV
+
+``benches/ls_follower.sp`` drives the extracted level shifters from inputs
+at mid-supply through the electrode model. ``boa_bias`` gives IBIAS from
+1 uA, and the core's input pair with its mirrors and two fold blocks loads
+LSP and LSN, as in the core's mirror bench. The bench prints each side's
+shift and gain at 1 kHz, and the followers' current. The row judges
+``offset_mv``, the difference between the two sides' shifts. The figures
+below come from the extracted netlist in ``signoff run signoff/boa_ls.toml``.
+Both sides give the same values.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Shift
+     - Gain at 1 kHz
+     - Current, both sides
+   * - tt
+     - 493.79 mV
+     - 0.8491
+     - 5.973 uA
+   * - ss_1v62_0c
+     - 512.16 mV
+     - 0.8416
+     - 5.945 uA
+   * - ff_1v98_70c
+     - 467.10 mV
+     - 0.8527
+     - 5.985 uA
+
+A lost or added unit hardly moves the gain, and the shift spans 45 mV over
+the corners, so only the offset between the sides can catch a unit. In
+``signoff sim`` runs of the bench at the three corners on copies of the
+schematic, one follower unit lost gives 10.5 to 12.0 mV and one added
+-7.9 to -9.0 mV. One sink stack lost gives -6.5 to -7.4 mV and one added
+5.6 to 6.4 mV. A copy of the layout with one follower unit left out gives
+10.5 to 12.0 mV on its extracted netlist.
+
+The bench runs without mismatch samples. Wire resistance is not extracted,
+and neither antenna nor density rules are run. The blocks around the level
+shifters in the bench are their schematics.
+
+boa_buf layout
+==============
+
+``boa_buf`` holds the class-A source follower of ``blocks/boa_buf.spice``.
+It has sixteen W40 L0.5 lvt units with the body on OUT, in one isolated
+p-well inside a deep n-well, and a sink of four W4 L20 devices in series on
+the IBIAS gate line. ``layout/boa_buf.tcl`` draws it from the kit's device
+generators, one generated device for each device of the schematic.
+
+Floorplan
+---------
+
+The deep n-well runs along the top of the cell, and the sink lies under it.
+
+The p-well is 90 um by 16 um, the area (1440 um2) and perimeter (212 um) of
+the schematic's junction diode ``dpw``. The deep n-well is 1.03 um larger on
+each side. An n-well ring covers its edge, 0.4 um outside and 1.03 um inside
+as the kit's rules ask, and carries an n-tap ring tied to VDD. In the p-well,
+each follower unit is four fingers of W10, 3.45 um wide, and stands between
+two p-tap strips tied to OUT, 5.53 um apart. Each unit's outer and middle
+stripes are sources, tied to the OUT line. Its two other stripes are drains,
+tied to the VDD line. Its gate contacts join above the stripes and meet the
+Y line. The three lines run in met2 across the p-well, and the VDD line meets
+the n-tap ring on both sides.
+
+The sink is one row of four units, 81.45 um long, with a substrate tap strip
+(VSS) between it and the n-well ring. Its foot joins that strip. Its gate
+line, along the bottom edge of the cell, is IBIAS. A met2 line takes its top
+up across the ring to the OUT line.
+
+The p-tap strips keep every diffusion in the p-well within 15 um of a tap,
+as Magic's latch-up rules ask. The sixteen units are in parallel, so their
+order does not matter.
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - VDD
+     - met2
+     - line across the p-well, joined to the n-tap ring on both sides
+   * - VSS
+     - met1
+     - substrate strip above the sink
+   * - Y
+     - met2
+     - line over the units' gate contacts
+   * - OUT
+     - met2
+     - line across the units' sources, joined to the p-tap strips and the sink
+   * - IBIAS
+     - met1
+     - the sink's gate line along the bottom edge
+
+Area
+----
+
+The cell is 92.86 um wide and 24.88 um tall, 2,310 um2 as ``make layout``
+prints it. The sign-off run gives ``boa_buf.area_um2`` = 2312.2, within the
+3,000 um2 that the channel macro's budget gives the buffer.
+
+Sign-off
+--------
+
+Run the whole check from the project's root::
+
+    make layout
+    signoff run signoff/boa_buf.toml
+    make buf-devices
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC, the kit's KLayout deck and Magic's full rules
+     - no violation
+   * - LVS, Magic's extraction against ``blocks/boa_buf.spice``
+     - fails: the junction diodes ``dpw`` and ``ddn`` have no partner
+   * - LVS against the schematic without ``dpw`` and ``ddn`` (``make buf-devices``)
+     - 68 devices match
+   * - Wiring capacitance (pex)
+     - 585 fF
+   * - Input capacitance row (``buf_input_capacitance``, 195 to 212 fF)
+     - met at all three corners
+
+Magic's extraction for the kit has no device for the p-well to deep n-well
+junction. It has one for the deep n-well to substrate junction only under
+the photodiode marker. It gives both junctions as capacitance alone, so LVS
+finds no partner for the schematic's two diodes and lists nothing else. The
+rows ``boa_buf:lvs:boa_buf`` and ``boa_buf_in_channel`` in
+``signoff/pending`` hold this item open, and ``make buf-devices``
+(``tests/buf_devices.toml``) stands in for it: it matches every other device
+against a copy of the schematic without the two diodes, written into
+``build/``. The channel keeps the buffer's schematic with its diodes in
+every bench, since the extracted buffer carries the p-well junction only as
+a fixed capacitance.
+
+The extracted netlist carries 260 fF between OUT and VDD. The schematic's
+``dpw`` gives 478 fF at the tt operating point in ngspice. The drawn deep
+n-well is 92.06 by 18.06 um, 1662.6 um2 with a perimeter of 220.2 um,
+against ``ddn``'s area of 1900 um2 and perimeter of 220 um.
+
+``benches/buf_follower.sp`` drives Y from a 1 MOhm source at 0.3 V above
+mid-supply. ``boa_bias`` gives IBIAS from 1 uA, and OUT drives the ADC's 2 pF.
+The bench prints the shift from Y to OUT, the follower's current, the gain
+into 2 pF at 1 kHz and 100 kHz, and ``cin_ff``, the capacitance at Y from the
+source current at 1 kHz. The figures below come from the extracted netlist in
+``signoff run signoff/boa_buf.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - cin_ff
+     - Shift
+     - Current
+     - Gain, 1 kHz
+     - Gain, 100 kHz
+   * - tt
+     - 203.33 fF
+     - 244.70 mV
+     - 0.5005 uA
+     - 0.9873
+     - 0.9779
+   * - ss_1v62_0c
+     - 197.89 fF
+     - 307.09 mV
+     - 0.4998 uA
+     - 0.9877
+     - 0.9797
+   * - ff_1v98_70c
+     - 209.45 fF
+     - 159.81 mV
+     - 0.5012 uA
+     - 0.9866
+     - 0.9746
+
+Below threshold the follower's gm, gain and bandwidth hardly depend on how
+many units share the 0.5 uA, but each unit adds its gate capacitance at Y.
+The schematic gives 167.0 to 178.6 fF over the corners. In ``signoff sim``
+runs on copies of the schematic, 15 or 17 units move it by 10.7 to 11.1 fF.
+A copy of the layout with one unit left out gives 185.8 to 196.6 fF, under
+the row's 195 fF at tt and ss_1v62_0c.
+
+The bench runs without mismatch samples. It loads OUT with the ADC's 2 pF
+alone, without the servo's sense gates. Wire resistance is not extracted,
+and neither antenna nor density rules are run.
+
+boa_fold layout
+===============
+
+``boa_fold`` holds the PMOS tail source, the 1:1 fold mirror and its two
+low-voltage cascodes of ``blocks/boa_fold.spice``. The Magic script
+``layout/boa_fold.tcl`` draws it from the kit's device generators, one
+generated device for each device of the schematic, with dummies and taps
+added.
+
+Floorplan
+---------
+
+The cell has three rows in one n-well on VDD. A tap ring surrounds it, and a
+tap strip runs between every two rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row, bottom to top
+     - Devices, left to right
+     - Gate line
+   * - lower mirror row
+     - D B A A B D
+     - OUTA, below the row
+   * - middle row
+     - CA D T T T T T T D CB
+     - PBT and PCAS, above the row
+   * - upper mirror row
+     - D A B B A D
+     - OUTA, above the row
+
+A is a unit of the fold's diode side (drain FA) and B a unit of its output
+side (drain FB). Each of the eight units is one W50 L5 device drawn as two
+W25 L5 fingers around its drain, so that its two sources face its
+neighbours. T is a W8 L4 tail unit, CA and CB are the W40 L1 cascodes, each
+drawn as four W10 L1 fingers, and D is a dummy.
+
+Neighbouring units share their source contact on VDD, so the fingers of a
+mirror row stand 5.29 um apart with no gap. Each row holds two units of each
+side in ABBA order, and the lower row swaps the sides, as in the input pair
+of ``boa_core``. Both sides then have their centroid at the centre of the
+cell in both directions, so a linear gradient moves both sides alike and
+leaves the fold's ratio at one. A one-finger dummy at each row end gives the
+outer fingers a gate on each side.
+
+The six tail units share their contacts in one diffusion, between two
+dummies, on the mirror's vertical axis and between its two rows, so that the
+tail's centroid lies within 1.2 um of the mirror's. The two cascodes sit at
+the ends of the middle row, mirrored about the centre. They hardly touch the
+ratio, since each only holds its mirror device's drain voltage.
+
+Every unit is 25 um tall or less between two tap strips, which keeps every
+diffusion within the 15 um latch-up distance that Magic's rules check.
+
+Wiring
+~~~~~~
+
+Each mirror row carries an FA and an FB line in M2 across its units. M3
+columns at the sides join the rows: OUTA and FA on the left, where the
+cascode CA meets them, and FB on the right, where CB meets it. X leaves CB's
+drains on M2 at the right edge, and TAIL leaves the tail's drains on M2 in
+the middle row. The dummies have gate, drain and source on VDD, and LVS drops
+them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - VDD
+     - met1
+     - bottom of the tap ring
+   * - TAIL
+     - met2
+     - line over the tail's drains
+   * - OUTA
+     - met3
+     - left column
+   * - X
+     - met2
+     - right edge of the middle row
+   * - PBT
+     - met1
+     - gate line of the tail
+   * - PCAS
+     - met2
+     - line over the middle row, joining both cascode gates
+
+Area
+----
+
+The cell is 56.35 um wide and 66.60 um tall, as the build prints it, or
+3,753 um2 against the fold's 5,000 um2 in the macro's budget. The sign-off
+run gives ``boa_fold.area_um2`` = 3753 um2.
+
+Sign-off
+--------
+
+Run the whole check from the project's root after ``make layout``::
+
+    signoff run signoff/boa_fold.toml
+
+The run ends in SIGNOFF PASS. ``signoff/boa_fold.toml`` is of kind analog
+and lists ``boa_fold`` alone, at the corners tt, ss_1v62_0c and ff_1v98_70c.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC, the kit's KLayout deck and Magic's full rules
+     - no violation
+   * - LVS, Magic's extraction against ``blocks/boa_fold.spice``
+     - 16 devices and 6 ports match, after the 6 dummies are dropped
+   * - Wiring capacitance (pex)
+     - 609 fF
+   * - Fold ratio row (``fold_ratio``)
+     - met at all three corners, worst 0.9851 at ss_1v62_0c
+
+``benches/fold_mirror.sp`` drives the extracted fold with the channel's own
+blocks at idle: ``boa_bias`` for PBT and PCAS, ``boa_ls`` and ``boa_core``
+for the tail's load and OUTA's current, and ``boa_cs``, whose MN_L diode
+takes the fold's output at X. OUTB sees the diode input of a second fold
+block, as in ``benches/core_mirror.sp``. The bench prints the fold's output
+current over its diode current, and the tail current over three times IBIAS
+(six units, each copying the 0.5 uA line), both as ``ratio``. The row
+``fold_ratio`` holds both to 0.95 to 1.05. A lost or extra fold unit moves
+the fold's ratio by 25 to 33 %, and a tail unit the tail's by 17 %. The bench
+prints no figure when the fold current, the tail current or a node level is
+out of range. The figures below come from the extracted netlist in
+``signoff run signoff/boa_fold.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Fold ratio
+     - Tail ratio
+     - Fold current
+     - OUTA
+     - X
+   * - tt
+     - 1.0000
+     - 0.9919
+     - 7.438 uA
+     - 0.722 V
+     - 0.732 V
+   * - ss_1v62_0c
+     - 0.9999
+     - 0.9851
+     - 7.386 uA
+     - 0.488 V
+     - 0.756 V
+   * - ff_1v98_70c
+     - 1.0001
+     - 0.9971
+     - 7.479 uA
+     - 0.984 V
+     - 0.705 V
+
+X sits above its level in the channel (about 0.62 V), since MN_L carries the
+whole 7.4 uA here. The bench runs without mismatch samples, so the figures
+show no random offset of the ratio. Wire resistance is not extracted, and
+neither antenna nor density rules are run on this cell.
+
+boa_bias layout
+===============
+
+``boa_bias`` holds the reference and every bias line of
+``blocks/boa_bias.spice``. The Magic script ``layout/boa_bias.tcl`` draws it
+from the kit's device generators, one generated device for each device of
+the schematic, with taps added.
+
+Floorplan
+---------
+
+The NMOS devices fill the lower part of the cell, in a substrate tap ring on
+VSS, and the PMOS devices the upper part, in one n-well with a tap ring on
+VDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part, bottom to top
+     - Contents
+   * - IBIAS array
+     - nine rows, each a stack of four W4 L20 devices in series
+   * - NCAS diodes
+     - two W1 L20 devices in series, on the left half
+   * - small PMOS column, on the left of the well
+     - the ISRV stack and the PBT diode on one diffusion, then the NCAS source and the PCAS diode
+   * - PBL line, the rest of the well
+     - the four W100 L16 diodes side by side, a tap strip between every two
+
+Both reference units and every sink on IBIAS stand in one array, all with
+the same orientation, drain on the left and VSS on the right. Each row is a
+whole stack, whose four devices share their contacts. Rows pair up around a
+shared gate contact, and a substrate tap strip runs between pairs, so each
+row lies next to a tap strip.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+   * - Unit
+     - PBL
+     - PBT
+     - reference
+     - PBL
+     - PCAS
+     - PBL
+     - reference
+     - PACT
+     - PBL
+
+Rows 2 and 6 lie at the same distance either side of row 4, so the
+reference's centroid is the array's centre, and the four PBL units average to
+within 0.2 um of it. PCAS takes the centre row, and PBT and PACT the rows
+next to the ends, about 15 um either side of it. The PBL units take the two
+end rows, since the Y servo trims their error. Every row spans the same
+columns, so all lines share one centroid across the array. The array has no
+dummy rows, to save area.
+
+The four PBL diodes are one group, each drawn as a single W100 L16 finger
+like the Y load units of ``boa_cs``, so that the line copies the load's own
+unit. Tap strips on both sides of every unit keep each diffusion within the
+latch-up distance. The small column groups the servo line's ISRV stack with
+the PBT diode, whose gate it shares, and the cascode lines' NCAS source and
+PCAS diode next to it, over the NCAS diodes.
+
+M3 columns over the left end of the array carry IBIAS, PBT, PBL, NCAS, PCAS,
+ISRV and PACT, in the schematic's port order, from the foot of the cell to
+the last row that each line reaches. M2 stubs join each row's drain, each
+gate contact line and each small device to its column, and an M2 line joins
+the four PBL gates. Each reference unit's drain meets its gate contact line
+in M1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - VDD
+     - met1
+     - top of the well ring
+   * - VSS
+     - met1
+     - bottom of the substrate ring
+   * - IBIAS, PBT, PBL, NCAS, PCAS, ISRV, PACT
+     - met3
+     - foot of their columns, left to right, at the bottom edge
+
+Area
+----
+
+The cell is 84.34 um wide and 151.39 um tall, as the build prints it, or
+12,768 um2. The sign-off run gives ``boa_bias.area_um2`` = 12779 um2. The
+macro's budget gives the bias 10,000 um2, which the schematic's gates alone
+nearly fill: the PBL diodes take 6,400 um2, the 36 W4 L20 devices of the
+array 2,880 um2 and the small devices 284 um2, or 9,564 um2 in all, which is
+75 % of the drawn cell.
+
+Sign-off
+--------
+
+Run the whole check from the project's root after ``make layout``::
+
+    signoff run signoff/boa_bias.toml
+
+The run ends in SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC, the kit's KLayout deck and Magic's full rules
+     - no violation
+   * - LVS, Magic's extraction against ``blocks/boa_bias.spice``
+     - 50 devices and 9 ports match
+   * - Wiring capacitance (pex)
+     - 1428 fF
+   * - Line ratio row (``bias_line_ratio``)
+     - met at all three corners, from 0.9702 (ISRV at ss_1v62_0c) to 1.0324 (PBL at ff_1v98_70c)
+
+``benches/bias_lines.sp`` drives the extracted bias with the blocks that its
+lines feed, at idle: ``boa_fold``, ``boa_core`` and ``boa_ls`` on PBT, PCAS,
+NCAS and IBIAS, ``boa_cs`` on PBL, and ``boa_servo`` on ISRV and PACT. IBIAS
+is 1 uA from a source tied to VDD. The second stage's X input sits at VSS,
+so that only its X reference's 0.84 load unit draws from PBL, through an
+ammeter on that block's supply. The bench prints each line's current over its
+share of IBIAS as ``ratio``, and the row holds every value to 0.95 to 1.05.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Current taken
+     - Share of IBIAS
+   * - PBT
+     - the fold's tail, six units
+     - 3
+   * - PBL
+     - the X reference's 0.84 load unit
+     - 0.42
+   * - PACT
+     - the actuator replica
+     - 0.5
+   * - ISRV
+     - the servo's reference diode
+     - 0.11
+   * - all sinks, the reference and the NCAS diodes
+     - the bias's own VSS return
+     - 5
+
+A lost or extra PBL unit moves its line by 20 to 26 %, a reference unit every
+line by a third or more, an ISRV unit its line by 18 to 25 %, and a PCAS sink
+unit the VSS return by 10 %. These shifts come from schematic copies with the
+unit removed or added, run with ``signoff sim ... --schematic``. The figures
+below come from the extracted netlist in ``signoff run
+signoff/boa_bias.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - PBT
+     - PBL
+     - PACT
+     - ISRV
+     - VSS return
+   * - tt
+     - 0.9919
+     - 1.0120
+     - 0.9968
+     - 0.9903
+     - 0.9988
+   * - ss_1v62_0c
+     - 0.9851
+     - 0.9907
+     - 0.9863
+     - 0.9702
+     - 0.9953
+   * - ff_1v98_70c
+     - 0.9971
+     - 1.0324
+     - 0.9993
+     - 1.0124
+     - 1.0008
+
+The bench runs without mismatch samples. Wire resistance is not extracted,
+and neither antenna nor density rules are run on this cell. The NCAS and
+PCAS voltages are printed but not judged.
