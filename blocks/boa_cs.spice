@@ -36,10 +36,4 @@ xref_dio XREF XREF VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=20 ad=2.03 as=2.03 pd=1
 xclp1 Y VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xclp2 Y VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* estimated wire loads
-cw_xref XREF VSS 10f
-cw_trim TRIM VSS 10f
-cw_x X VSS 40f
-cw_y Y VSS 40f
-
 .ends boa_cs
