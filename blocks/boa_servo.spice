@@ -134,18 +134,4 @@ xact3_2 X gate act3 VDD sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.5
 xact4_1 act4 gate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xact4_2 X gate act4 VDD sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* estimated wire loads
-cw_gate gate VSS 10f
-cw_xsense XSENSE VSS 5f
-cw_xtail xtail VSS 5f
-cw_xd_x xd_x VSS 5f
-cw_xd_ref xd_ref VSS 5f
-cw_xm xm VSS 5f
-cw_ytail ytail VSS 5f
-cw_yd_a yd_a VSS 5f
-cw_yd_b yd_b VSS 5f
-cw_ymirror ymirror VSS 5f
-cw_trim TRIM VSS 10f
-cw_pact PACT VSS 10f
-
 .ends boa_servo
