@@ -2,30 +2,30 @@
 
 # Floorplan, coordinates in um:
 #
-#   y 111 +--------+----------------------------------------------+
-#         |        | n-well, an n-tap strip between every two rows |
-#         |        |   L4  load, W100 L16 in five W20 fingers      |
-#         | NMOS   |   L3                                          |
-#         | column |   REF (W84 L16, four fingers)   TRIM (W10)    |
-#         | under  |   L2                                          |
-#         | two    |   L1                                          |
-#         | MIM    |                                               |
-#       0 +--------+----------------------------------------------+
-#         x 0      25                                           111
+#   y 103 +--------+-------------------------------------------+
+#         |        | n-well, an n-tap strip between columns    |
+#         | NMOS   |                                           |
+#         | column |   L1     L2     REF     L3     L4         |
+#         | under  |                                           |
+#         | two    |                                           |
+#         | MIM    |                 TRIM                      |
+#       0 +--------+-------------------------------------------+
+#         x 0      25                                        117
 #
 # The NMOS column holds MN_L (a), M2 (b) and the X reference diode (r) as one
 # line of W7 L20 units with a dummy at each end. Its tracks run on its left in
-# met2, and its sources meet the substrate strip on its right. The reference
-# source sits in the middle row of the n-well, with two load rows above it and
-# two below. The two MIM units at Y lie over the lower half of the NMOS column.
-# Y, PBL and TRIM leave at the top on met3 spines, X at the bottom on met2 and
-# XREF on the left on met3.
+# met2, and its sources meet the substrate strip on its right. The n-well holds
+# one W100 L16 column for each load with the W84 L16 reference source in the
+# middle column, and the trim under the reference source. Each PMOS is one
+# finger of its schematic width, because the kit's models are binned by finger
+# width and W20 fingers of a load cost 0.23 dB of gain. The two MIM units at Y
+# lie over the lower half of the NMOS column.
 source [file join [file dirname [info script]] paint.tcl]
 
 # Unit sizes
 set nmos_unit {w 7 l 20 nf 1 guard 0 topc 1 botc 0}
-set load_unit {w 20 l 16 nf 5 guard 0 topc 1 botc 0}
-set reference_unit {w 21 l 16 nf 4 guard 0 topc 1 botc 0}
+set load_unit {w 100 l 16 nf 1 guard 0 topc 1 botc 0}
+set reference_unit {w 84 l 16 nf 1 guard 0 topc 1 botc 0}
 set trim_unit {w 10 l 16 nf 1 guard 0 topc 1 botc 0}
 set lowpass_unit {w 20 l 20}
 
@@ -43,19 +43,20 @@ set track_y 1.3
 set nmos_ring_x1 25.08
 set nmos_ring_y1 89.7
 
-# PMOS block: rows bottom to top, finger pitch 16.29
+# PMOS block: columns left to right, the reference source's top level with the loads'
 set pmos_x 26.55
-set finger 16.29
-set row_y {1.05 22.865 44.68 67.495 89.31}
-set row_kind {load load reference load load}
-set pmos_ring_x0 25.8
-set pmos_ring_x1 110.55
-set pmos_ring_y1 110.875
-set spine_y [expr {$pmos_x + 30.0}]
-set spine_pbl [expr {$pmos_x + 40.0}]
-set trim_x [expr {$pmos_x + 66.31}]
-set spine_trim [expr {$trim_x + 8.47}]
-set top_edge 111.0
+set pmos_y 1.05
+set column_pitch 18.14
+set column_kind {load load reference load load}
+set reference_y [expr {$pmos_y + 16.0}]
+set gate_y [expr {$pmos_y + 100.63}]
+set trim_gate_y [expr {$pmos_y + 10.63}]
+set pmos_ring_x0 [expr {$pmos_x - 0.85}]
+set pmos_ring_x1 [expr {$pmos_x + 4 * $column_pitch + 17.79}]
+set pmos_ring_y0 [expr {$pmos_y - 0.85}]
+set pmos_ring_y1 [expr {$pmos_y + 101.665}]
+set join_y 77.5
+set join_xref 50.0
 
 # Lowpass MIM units over the NMOS column
 set mim_x 3.0
@@ -106,9 +107,7 @@ for {set k 0} {$k < [llength $order]} {incr k} {
 
 # Draw the column's tracks
 # X runs down to the cell's edge for its port. Y starts at the lower MIM's
-# via and rises to its met3 join in row 4, XREF rises to its join in row 3.
-set join_y [expr {[lindex $row_y 3] + 10.0}]
-set join_xref [expr {[lindex $row_y 2] + 5.3}]
+# via and rises to its met3 join, XREF rises to its own join.
 set last_gate [expr {$nmos_y + 9 * $nmos_pitch + 7.405}]
 rect m2 [expr {$track_x - 0.16}] 0.05 [expr {$track_x + 0.16}] [expr {$last_gate + 0.16}]
 rect m2 [expr {$track_y - 0.16}] [expr {[lindex $mim_y 0] + 10.5}] [expr {$track_y + 0.16}] [expr {$join_y + 0.16}]
@@ -116,69 +115,55 @@ rect m2 [expr {$track_xref - 0.16}] [expr {$nmos_y + 5 * $nmos_pitch + 3.47}] [e
 
 puts "boa_cs: drawing the PMOS block"
 
-# Place PMOS rows
-foreach kind $row_kind y $row_y name {load1 load2 reference load3 load4} {
-    device pfet_01v8 $name $pmos_x $y {*}[set ${kind}_unit]
+# Place PMOS columns
+proc column_x {k} {
+    global pmos_x column_pitch
+    return [expr {$pmos_x + $k * $column_pitch}]
 }
-device pfet_01v8 trim $trim_x [lindex $row_y 2] {*}$trim_unit
-
-# Tie the n-well's ring and the strips between rows to VDD
-tap_ring n $pmos_ring_x0 0.3 $pmos_ring_x1 $pmos_ring_y1
-foreach y [lrange $row_y 1 end] {
-    tap n $pmos_ring_x0 [expr {$y - 0.75}] $pmos_ring_x1 [expr {$y - 0.25}]
+foreach kind $column_kind name {load1 load2 reference load3 load4} k {0 1 2 3 4} {
+    set y [expr {$kind eq "reference" ? $reference_y : $pmos_y}]
+    device pfet_01v8 $name [column_x $k] $y {*}[set ${kind}_unit]
 }
-rect nwell [expr {$pmos_ring_x0 - 0.2}] 0.1 [expr {$pmos_ring_x1 + 0.2}] [expr {$pmos_ring_y1 + 0.2}]
+device pfet_01v8 trim [column_x 2] $pmos_y {*}$trim_unit
 
-# Wire a row of fingers: gate bar on top, sources down to the strip below,
-# drains onto a met2 track at the given height
-proc wire_row {x y w fingers drain_y} {
-    global finger
-    rect m1 [expr {$x + 0.49}] [expr {$y + $w + 0.515}] \
-        [expr {$x + 16.45 + ($fingers - 1) * $finger}] [expr {$y + $w + 0.745}]
-    for {set k 0} {$k <= $fingers} {incr k} {
-        set strip [expr {$x + 0.325 + $k * $finger}]
-        if {$k % 2} {
-            rect m1 [expr {$strip - 0.115}] [expr {$y - 0.5}] [expr {$strip + 0.115}] [expr {$y + 0.31}]
-        } else {
-            via1 $strip [expr {$y + $drain_y}]
-        }
-    }
+# Tie the n-well's ring and the strips between columns to VDD
+tap_ring n $pmos_ring_x0 $pmos_ring_y0 $pmos_ring_x1 $pmos_ring_y1
+for {set k 0} {$k < 4} {incr k} {
+    set x [expr {[column_x $k] + 17.29}]
+    tap n $x $pmos_ring_y0 [expr {$x + 0.5}] $pmos_ring_y1
+}
+rect nwell [expr {$pmos_ring_x0 - 0.2}] [expr {$pmos_ring_y0 - 0.2}] [expr {$pmos_ring_x1 + 0.2}] [expr {$pmos_ring_y1 + 0.2}]
+
+# Join each source to the tap strip on its right
+foreach {k y w} [list 0 $pmos_y 100 1 $pmos_y 100 2 $reference_y 84 2 $pmos_y 10 3 $pmos_y 100 4 $pmos_y 100] {
+    set x [column_x $k]
+    rect m1 [expr {$x + 16.5}] [expr {$y + 0.31}] [expr {$x + 17.79}] [expr {$y + $w + 0.31}]
 }
 
-# Join a gate bar to a met3 spine through a short met2 step
-proc gate_to_spine {x y} {
-    via1 $x $y
-    via2 $x [expr {$y - 0.6}]
-    rect m2 [expr {$x - 0.16}] [expr {$y - 0.785}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+# Wire the loads' drains to Y and every gate but the trim's to PBL
+foreach k {0 1 3 4} {
+    via1 [expr {[column_x $k] + 0.325}] $join_y
 }
-
-# Wire the load rows to the Y and PBL spines
-foreach y $row_y kind $row_kind {
-    if {$kind ne "load"} continue
-    wire_row $pmos_x $y 20 5 10.0
-    rect m2 [expr {$pmos_x + 0.165}] [expr {$y + 9.84}] [expr {$pmos_x + 0.485 + 4 * $finger}] [expr {$y + 10.16}]
-    via2 $spine_y [expr {$y + 10.0}]
-    gate_to_spine $spine_pbl [expr {$y + 20.63}]
+rect m2 [expr {$pmos_ring_x0 + 0.065}] [expr {$join_y - 0.16}] [expr {[column_x 4] + 0.485}] [expr {$join_y + 0.16}]
+for {set k 0} {$k < 5} {incr k} {
+    via1 [expr {[column_x $k] + 8.47}] $gate_y
 }
+rect m2 [expr {[column_x 0] + 8.31}] [expr {$gate_y - 0.16}] [expr {[column_x 4] + 8.63}] [expr {$gate_y + 0.16}]
 
-# Wire the reference row: both drains onto the XREF track
-set y [lindex $row_y 2]
-wire_row $pmos_x $y 21 4 5.3
-wire_row $trim_x $y 10 1 5.3
-rect m2 [expr {$pmos_ring_x0 + 0.065}] [expr {$join_xref - 0.16}] [expr {$trim_x + 0.485}] [expr {$join_xref + 0.16}]
-gate_to_spine $spine_pbl [expr {$y + 21.63}]
-via1 $spine_trim [expr {$y + 10.63}]
-via2 $spine_trim [expr {$y + 11.23}]
-rect m2 [expr {$spine_trim - 0.16}] [expr {$y + 10.47}] [expr {$spine_trim + 0.16}] [expr {$y + 11.415}]
+# Wire both drains of the reference column to XREF, and the trim's gate out to the right
+set x [expr {[column_x 2] + 0.325}]
+via1 $x [expr {$pmos_y + 5.3}]
+via1 $x [expr {$reference_y + 2.3}]
+rect m2 [expr {$x - 0.16}] [expr {$pmos_y + 5.14}] [expr {$x + 0.16}] [expr {$reference_y + 2.46}]
+via1 $x $join_xref
+rect m2 [expr {$pmos_ring_x0 + 0.065}] [expr {$join_xref - 0.16}] [expr {$x + 0.16}] [expr {$join_xref + 0.16}]
+via1 [expr {[column_x 2] + 8.47}] $trim_gate_y
+rect m2 [expr {[column_x 2] + 8.31}] [expr {$trim_gate_y - 0.16}] [expr {$pmos_ring_x1 + 0.2}] [expr {$trim_gate_y + 0.16}]
 
-# Draw the met3 spines and joins
-set first_track [expr {[lindex $row_y 0] + 10.0}]
-set first_gate [expr {[lindex $row_y 0] + 20.03}]
-rect m3 [expr {$spine_y - 0.2}] [expr {$first_track - 0.2}] [expr {$spine_y + 0.2}] $top_edge
-rect m3 [expr {$spine_pbl - 0.2}] [expr {$first_gate - 0.2}] [expr {$spine_pbl + 0.2}] $top_edge
-rect m3 [expr {$spine_trim - 0.2}] [expr {$y + 11.03}] [expr {$spine_trim + 0.2}] $top_edge
+# Join Y and XREF to the NMOS column's tracks on met3
 via2 $track_y $join_y
-rect m3 [expr {$track_y - 0.2}] [expr {$join_y - 0.2}] [expr {$spine_y + 0.2}] [expr {$join_y + 0.2}]
+via2 [expr {$pmos_ring_x0 + 0.25}] $join_y
+rect m3 [expr {$track_y - 0.2}] [expr {$join_y - 0.2}] [expr {$pmos_ring_x0 + 0.45}] [expr {$join_y + 0.2}]
 via2 $track_xref $join_xref
 via2 [expr {$pmos_ring_x0 + 0.25}] $join_xref
 rect m3 [expr {$track_xref - 0.2}] [expr {$join_xref - 0.2}] [expr {$pmos_ring_x0 + 0.45}] [expr {$join_xref + 0.2}]
@@ -216,13 +201,13 @@ proc port_label {name number layer x y} {
     port make $number
     port use [expr {$name eq "VSS" ? "ground" : "signal"}]
 }
-port_label VDD 1 m1 [expr {$pmos_x + 20.0}] [expr {$pmos_ring_y1 - 0.25}]
+port_label VDD 1 m1 [expr {[column_x 1] + 8.0}] [expr {$pmos_ring_y1 - 0.25}]
 port_label VSS 2 m1 12.0 0.55
 port_label X 3 m2 $track_x 0.3
-port_label Y 4 m3 $spine_y [expr {$top_edge - 0.3}]
-port_label PBL 5 m3 $spine_pbl [expr {$top_edge - 0.3}]
+port_label Y 4 m3 $track_y $join_y
+port_label PBL 5 m2 [expr {[column_x 2] + 8.47}] $gate_y
 port_label XREF 6 m3 $track_xref $join_xref
-port_label TRIM 7 m3 $spine_trim [expr {$top_edge - 0.3}]
+port_label TRIM 7 m2 $pmos_ring_x1 $trim_gate_y
 
 # Save the flat cell and its GDS
 select top cell
