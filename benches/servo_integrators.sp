@@ -12,8 +12,8 @@ rvref VCM VREF 10k
 * The Y servo senses Y in place of OUT and holds it at VREF, one follower VGS
 * below its level in the channel, because the buffer's deep n-well junction is
 * a kit subcircuit that signoff calls only in a listed cell.
-xbias VDD 0 IBIAS PBT PBLB NCAS PCAS ISRV PACTB boa_bias
-xcs VDD 0 X Y PBLB XREF TRIM boa_cs
+xbias VDD 0 IBIAS PBT PBL NCAS PCAS ISRV PACT boa_bias
+xcs VDD 0 X Y PBL XREF TRIM boa_cs
 xdut VDD 0 YSENSE VREF X XSENSE XREF TRIM PBL ISRV PACT boa_servo
 
 * first stage's net current into X
@@ -33,10 +33,8 @@ vy YDRIVE 0 dc 0 ac {yac}
 * bottom plates held at AC ground by 1 mF, with ammeters
 * Each integrator's signal current then leaves through its bottom plate's
 * ammeter, and its capacitance is that current over the top plate's voltage.
-vpact_amm PACTB PACT 0
 cpact_ac PACT PACTS 1m
 vpact_ac PACTS 0 0
-vpbl_amm PBLB PBL 0
 cpbl_ac PBL PBLS 1m
 vpbl_ac PBLS 0 0
 

@@ -43,7 +43,7 @@ set track_y 1.3
 set nmos_ring_x1 25.08
 set nmos_ring_y1 89.7
 
-# PMOS block: columns left to right, the reference source's top level with the loads'
+# PMOS block: five columns, the reference source's gate level with the loads'
 set pmos_x 26.55
 set pmos_y 1.05
 set column_pitch 18.14
@@ -84,7 +84,6 @@ for {set k 0} {$k < [llength $order]} {incr k} {
 tap_ring p 0.3 0.3 $nmos_ring_x1 $nmos_ring_y1
 
 # Wire each unit: source right to the ring, drain and gate left to their tracks
-set track_top [dict create]
 for {set k 0} {$k < [llength $order]} {incr k} {
     set y [expr {$nmos_y + $k * $nmos_pitch}]
     set unit [lindex $order $k]
@@ -176,7 +175,7 @@ foreach y $mim_y name {lowpass1 lowpass2} {
 }
 rect m3 $mim_x [expr {[lindex $mim_y 0] + 20.4}] [expr {$mim_x + 21.86}] [lindex $mim_y 1]
 
-# Drop the bottom plates onto the sources of unit 2 between the units
+# Drop the bottom plates onto unit 2's sources between the two MIM units
 via2 24.2 22.0
 via1 24.2 22.7
 rect m2 24.04 21.815 24.36 22.86
