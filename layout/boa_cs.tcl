@@ -194,12 +194,6 @@ flatten boa_cs
 load boa_cs
 
 # Label the ports in the schematic's order
-proc port_label {name number layer x y} {
-    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    label $name c $layer
-    port make $number
-    port use [expr {$name eq "VSS" ? "ground" : "signal"}]
-}
 port_label VDD 1 m1 [expr {[column_x 1] + 8.0}] [expr {$pmos_ring_y1 - 0.25}]
 port_label VSS 2 m1 12.0 0.55
 port_label X 3 m2 $track_x 0.3

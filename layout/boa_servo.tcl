@@ -454,12 +454,6 @@ flatten boa_servo
 load boa_servo
 
 # Label the ports in the schematic's order
-proc port_label {name number layer x y} {
-    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    label $name c $layer
-    port make $number
-    port use [expr {$name eq "VSS" ? "ground" : "signal"}]
-}
 port_label VDD 1 m1 45.05 60.0
 port_label VSS 2 m1 100.0 $vss_tap
 port_label OUT 3 m2 $edge_x [dict get $pair_tracks OUT]

@@ -18,7 +18,7 @@ run_case layout make layout
 run_case buffer-devices make buf-devices
 
 # every configuration in signoff/, each run whole
-configs="signoff/core.toml signoff/boa_ls.toml signoff/boa_fold.toml signoff/boa_buf.toml signoff/boa_bias.toml signoff/channel.toml"
+configs="signoff/core.toml signoff/boa_ls.toml signoff/boa_fold.toml signoff/boa_cs.toml signoff/boa_servo.toml signoff/boa_buf.toml signoff/boa_bias.toml signoff/channel.toml"
 run_case configuration sh -c "for config in $configs; do signoff validate \$config || exit 1; done"
 for config in $configs; do
     name=$(basename "$config" .toml)
