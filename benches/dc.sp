@@ -22,17 +22,17 @@ cadc OUT 0 2p
 
 .control
 set num_threads=1
-save v(out) v(vdd) v(xdut.x) v(xdut.xloop.y) v(xdut.xloop.outa) v(xdut.xloop.xcore.oa1_t) v(xdut.xloop.xcore.ob1_t) v(xdut.xloop.xservo.gate) v(xdut.xloop.trim) v(xdut.xloop.pbl)
+save v(out) v(vdd) v(xdut.x) v(xdut.y) v(xdut.outa) v(xdut.xcore.oa1_t) v(xdut.xcore.ob1_t) v(xdut.xservo.gate) v(xdut.trim) v(xdut.pbl)
 op
 let out_op = v(out)
 let vdd_op = v(vdd)
 let x_v = v(xdut.x)
-let y_v = v(xdut.xloop.y)
-let outa_v = v(xdut.xloop.outa)
-let qa_v = v(xdut.xloop.xcore.oa1_t)
-let qb_v = v(xdut.xloop.xcore.ob1_t)
-let actuator_gate_v = v(xdut.xloop.xservo.gate)
-let trim_over_pbl_v = v(xdut.xloop.trim) - v(xdut.xloop.pbl)
+let y_v = v(xdut.y)
+let outa_v = v(xdut.outa)
+let qa_v = v(xdut.xcore.oa1_t)
+let qb_v = v(xdut.xcore.ob1_t)
+let actuator_gate_v = v(xdut.xservo.gate)
+let trim_over_pbl_v = v(xdut.trim) - v(xdut.pbl)
 let cascode_a_vds = outa_v - qa_v
 let cascode_b_vds = x_v - qb_v
 let load_vsd = vdd_op - y_v

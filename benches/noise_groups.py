@@ -26,7 +26,7 @@ GROUPS = [
     ("bias", "xbias", ""),
 ]
 
-LINE = re.compile(r"^inoise_total\.m\.xdut\.xloop\.(\w+)\.(\S+?)\.m[\w]+ = (\S+)$")
+LINE = re.compile(r"^inoise_total\.m\.xdut\.(\w+)\.(\S+?)\.m[\w]+ = (\S+)$")
 
 
 def group_of(block, device):

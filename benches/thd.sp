@@ -25,10 +25,10 @@ cadc OUT 0 2p
 .control
 set num_threads=1
 set fourgridsize=2000
-save v(out) v(vdd) v(xdut.xloop.y) v(xdut.x) v(xdut.xloop.xref)
+save v(out) v(vdd) v(xdut.y) v(xdut.x) v(xdut.xref)
 op
 let vdd_op = v(vdd)
-let y_op = v(xdut.xloop.y)
+let y_op = v(xdut.y)
 let load_vsd = vdd_op - y_op
 if abs(v(out) - v(vdd)/2) > 0.3
   echo "operating point failed: OUT is not near mid-supply"
@@ -51,7 +51,7 @@ else
   meas tran out_pp pp v(out) from=$tlast to=$tstop
 
   * swing at the X servo's input, which the plain pair must take linearly
-  let x_error = v(xdut.x) - v(xdut.xloop.xref)
+  let x_error = v(xdut.x) - v(xdut.xref)
   meas tran x_servo_in_pp pp x_error from=$tlast to=$tstop
   let load_vsd = op1.load_vsd
   print thd_pct hd2_pct hd3_pct h1_phase_deg h2_phase_deg h3_phase_deg out_pp x_servo_in_pp load_vsd

@@ -7,7 +7,7 @@ import sys
 import tempfile
 
 SCRIPT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "noise_groups.py")
-PREFIX = "inoise_total.m.xdut.xloop."
+PREFIX = "inoise_total.m.xdut."
 MODEL = ".msky130_fd_pr__nfet_01v8"
 
 

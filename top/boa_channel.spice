@@ -1,9 +1,19 @@
 * boa_channel recording channel top
 
-* channel with each servo's sense input on its own port
+* channel, the drawn macro's netlist
+.subckt boa_channel VDD VSS INP INN OUT VREF IBIAS
+xbias VDD VSS IBIAS PBT PBL NCAS PCAS ISRV PACT boa_bias
+xls VDD VSS INP INN LSP LSN IBIAS boa_ls
+xcore TAIL LSP LSN OUTA X NCAS VSS boa_core
+xfold VDD TAIL OUTA X PBT PCAS boa_fold
+xcs VDD VSS X Y PBL XREF TRIM boa_cs
+xservo VDD VSS OUT VREF X X XREF TRIM PBL ISRV PACT boa_servo
+xbuf VDD VSS Y OUT IBIAS boa_buf
+.ends boa_channel
+
+* the same channel with each servo's sense input on its own port
 * SENSE feeds the Y servo in place of OUT, and XSENSE the X servo in place of X.
 .subckt boa_channel_loop VDD VSS INP INN OUT SENSE X XSENSE VREF IBIAS
-
 xbias VDD VSS IBIAS PBT PBL NCAS PCAS ISRV PACT boa_bias
 xls VDD VSS INP INN LSP LSN IBIAS boa_ls
 xcore TAIL LSP LSN OUTA X NCAS VSS boa_core
@@ -11,18 +21,4 @@ xfold VDD TAIL OUTA X PBT PCAS boa_fold
 xcs VDD VSS X Y PBL XREF TRIM boa_cs
 xservo VDD VSS SENSE VREF X XSENSE XREF TRIM PBL ISRV PACT boa_servo
 xbuf VDD VSS Y OUT IBIAS boa_buf
-
-* estimated wire loads between blocks
-cw_x X VSS 30f
-cw_y Y VSS 20f
-cw_lsp LSP VSS 20f
-cw_lsn LSN VSS 20f
-cw_out OUT VSS 50f
-cw_sense SENSE VSS 20f
-
 .ends boa_channel_loop
-
-* channel with both servo loops closed
-.subckt boa_channel VDD VSS INP INN OUT VREF IBIAS
-xloop VDD VSS INP INN OUT OUT X X VREF IBIAS boa_channel_loop
-.ends boa_channel
