@@ -36,6 +36,16 @@ leaves that ``signoff/channel.toml`` lists with a layout key.
      - 3,753
      - 5,000
      - ``signoff/boa_fold.toml``
+   * - ``boa_cs``
+     - 116.80 x 102.92
+     - 12,020
+     - 10,000
+     - ``signoff/boa_cs.toml``
+   * - ``boa_servo``
+     - 192.72 x 97.70
+     - 18,829
+     - 12,000
+     - ``signoff/boa_servo.toml``
    * - ``boa_bias``
      - 84.34 x 151.39
      - 12,768
@@ -47,9 +57,12 @@ leaves that ``signoff/channel.toml`` lists with a layout key.
      - 3,000
      - ``signoff/boa_buf.toml``
 
-The sizes are those that ``make layout`` prints. The level shifters and the
-bias take more than their budgets, by their dummies and by the Y-load line's
-6,400 um2 of gate.
+The sizes are those that ``make layout`` prints, 86,800 um2 for the seven
+leaves. The level shifters, the second stage, the servo and the bias take
+more than their budgets: the level shifters by their dummies, the second
+stage and the bias by their gates alone (9,164 and 9,564 um2), and the
+servo by its 17 MIM units of 30x30 um, which set its size with the devices
+beneath them.
 
 boa_core layout
 ===============
@@ -1033,3 +1046,321 @@ signoff/boa_bias.toml``.
 The bench runs without mismatch samples. Wire resistance is not extracted,
 and neither antenna nor density rules are run on this cell. The NCAS and
 PCAS voltages are printed but not judged.
+
+boa_cs layout
+=============
+
+``boa_cs`` is the second stage: MN_L, M2 and the X reference diode, the Y
+loads with the reference source and the trim, and the two low-pass MIM units
+at Y. The Magic script ``layout/boa_cs.tcl`` draws it from the kit's device
+generators, one generated device for each device of ``blocks/boa_cs.spice``.
+
+Floorplan
+---------
+
+The NMOS units stand in one column on the left, and the PMOS units fill an
+n-well on the right.
+
+The NMOS column holds eleven W7 L20 units, bottom to top D a b a b r b a b a D,
+where a is an MN_L unit, b an M2 unit, r the X reference diode and D a dummy.
+Every MN_L unit has M2 units beside it, and both sides have their centroid at
+the reference diode in the middle. A linear gradient along the column then
+moves MN_L, M2 and the reference alike, so it leaves both the 1:1 copy and
+the 4:1 ratio that the X servo holds alone. The dummies give the end units
+the same neighbours as the inner ones. The drain and gate tracks run in
+met2 on the left of the column, the sources join the substrate ring on the
+right, and a substrate ring surrounds the column.
+
+The n-well holds five PMOS columns, left to right L1, L2, REF, L3 and L4.
+Each load is one W100 L16 finger, and the W84 L16 reference source stands in
+the middle column, beside the loads that it copies and at their centroid. The
+W10 L16 trim sits under the reference source in the same column. An n-tap
+strip stands between every two columns, and each source joins the strip on
+its right. Every PMOS is drawn as one finger of its schematic width, because
+the kit's models are binned by finger width: the channel's ``ac`` bench,
+run by ``signoff sim`` at tt on a copy of ``blocks/boa_cs.spice`` with each
+load split into five W20 units, gave 53.56 dB against 53.80 dB with W100
+units.
+
+The two 20x20 MIM units lie over the lower half of the NMOS column, with
+their bottom plates on VSS. The NMOS devices under them are wired in li,
+met1 and met2 only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - VDD
+     - met1
+     - n-tap ring of the PMOS block
+   * - VSS
+     - met1
+     - substrate ring of the NMOS column
+   * - X
+     - met2
+     - X track, at the bottom edge
+   * - Y
+     - met3
+     - Y join, at the left edge
+   * - PBL
+     - met2
+     - gate track along the top of the PMOS columns
+   * - XREF
+     - met3
+     - XREF join, at the left edge
+   * - TRIM
+     - met2
+     - trim gate line, at the right edge
+
+Area
+----
+
+The cell is 116.80 um wide and 102.92 um tall, 12,020 um2 as ``make layout``
+prints it. The budget is 10,000 um2, and the devices' gate area alone is
+9,164 um2 (7,904 of PMOS and 1,260 of NMOS), so the cell cannot meet it with
+the sizes of the schematic.
+
+Sign-off
+--------
+
+Run ``signoff run signoff/boa_cs.toml`` after ``make layout``. It ends in
+SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC, the kit's KLayout deck and Magic's full rules
+     - no violation
+   * - LVS, Magic's extraction against ``blocks/boa_cs.spice``
+     - 17 devices and 7 ports match, after the 2 dummies are dropped
+   * - Wiring capacitance (pex)
+     - 1503 fF, of which 1119 fF is the n-well to the substrate
+   * - Copy gain row (``cs_copy_gain``, 0.95 to 1.05)
+     - met at all three corners, 1.0019 to 1.0067
+
+``benches/cs_copy.sp`` drives the extracted cell with its real neighbours:
+``boa_bias`` gives PBL, and ``boa_servo`` holds X at XREF and trims TRIM. A
+current source stands for the first stage's net current into X and carries
+a 1 kHz signal. The X servo's sense input is closed to X at DC only, so the
+whole signal current enters MN_L, and a 10 uF capacitor holds Y at AC ground
+through an ammeter, which then takes M2's signal current. The bench prints
+``copy``, M2's signal current over MN_L's. The Y servo senses Y in place of
+OUT, because the buffer's deep n-well junction is a kit subcircuit that
+signoff calls only in a listed cell, so Y sits at VREF, one follower VGS below
+its level in the channel. The bench prints nothing when Y, X or the MN_L
+current is out of range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - copy
+     - MN_L current
+     - X
+     - Y
+   * - tt
+     - 1.0047
+     - 1.958 uA
+     - 0.624 V
+     - 0.901 V
+   * - ss_1v62_0c
+     - 1.0019
+     - 1.938 uA
+     - 0.653 V
+     - 0.815 V
+   * - ff_1v98_70c
+     - 1.0067
+     - 1.980 uA
+     - 0.587 V
+     - 0.983 V
+
+The same bench, run by ``signoff sim ... --schematic`` at tt on a copy of the
+configuration whose schematic lacks one unit, gave 0.753 without one M2 unit
+and 1.340 without one MN_L unit, so the limits catch a lost or an extra unit
+of either. The bench runs without mismatch samples.
+
+boa_servo layout
+================
+
+``boa_servo`` holds the X servo, the Y servo, the ISRV reference diodes and
+tails, the actuator with its replica, and both integrators, eleven 30x30 MIM
+units from the actuator gate to PACT and six from TRIM to PBL. The Magic
+script ``layout/boa_servo.tcl`` draws it.
+
+Floorplan
+---------
+
+The MIM array covers the whole cell in three rows of six units, and every
+device lies under it. The gate units fill rows 0 and 1, and the first slot of
+row 1 stays empty for the via stack that brings the gate down to its met2
+spine. The TRIM units fill row 2. The gate bus runs on met4 along the bottom
+edge and the TRIM bus along the top edge. Rows 1 and 2 stand wider apart than
+rows 0 and 1, so that each group's bottom plate keeps the 1.34 um that the
+kit's rules ask between a MIM and unrelated met3.
+
+Under the array the devices stand in two columns of rows, wired in li, met1
+and met2. Each row has its source and drain tracks below it and its gate
+tracks above it, and met1 risers between the columns join the rows' tracks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - Rows, bottom to top
+   * - left
+     - X mirror and sink, X pair between two dummies, X loads and output
+       mirrors, then the actuator and its replica in five rows
+   * - right
+     - ISRV diodes with the X tails, Y mirror and sink stack, Y pair with the
+       Y tail stack, Y loads and source stack
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Units, left to right
+   * - ISRV diodes and X tails
+     - ref ref tail ref tail ref ref
+   * - X loads and output mirrors
+     - load_x load_ref copy src
+   * - Y pair
+     - D ia da ib db ib db D ia da da db ia ib D
+   * - Y NMOS
+     - snk8 snk7 snk6 snk5 mirror1 mirror2 snk4 snk3 snk2 snk1
+   * - Y PMOS
+     - src1 src2 src3 src4 copy1 load_a1 load_b1 load_b2 load_a2 copy2 src5
+       src6 src7 src8
+   * - actuator rows, bottom to top
+     - act1, act2, replica, act3, act4, each the X-side device beside the
+       VDD-side device
+
+In the Y pair, ia and ib are the input units of the VREF and OUT sides, da
+and db their diode levels and D a dummy. Each class of three units has its
+centroid at the middle dummy, so both sides' inputs and diodes share one
+centroid. The Y loads stand in ABBA order with a copy at each end, so the
+copies share the centroid of the load_b diodes that they copy. Each series
+output stack is split into two halves of four units around its mirror, so
+that each stack shares the centroid of the diodes that it copies. The X
+tails stand at the centroid of the ISRV diodes. The X loads and output
+mirrors stand in ABBA order by side. The X pair has one unit a side in the
+schematic, so it stands as two neighbours between two dummies and cannot be
+common-centroid; its offset is taken up by the Y servo. The replica sits in
+the middle of the actuator rows, which share one n-well and one gate spine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - VDD
+     - met1
+     - tap strip joining the left column's n-taps
+   * - VSS
+     - met1
+     - substrate strip along the bottom edge
+   * - OUT, VREF
+     - met2
+     - Y pair's gate tracks, at the right edge
+   * - X
+     - met1
+     - actuator's X line, at the top of the left edge
+   * - XSENSE, XREF
+     - met2
+     - X pair's gate tracks, at the left edge
+   * - TRIM
+     - met4
+     - TRIM bus along the top edge
+   * - PBL
+     - met3
+     - bottom plate of the TRIM units
+   * - ISRV
+     - met2
+     - ISRV gate track, at the right edge
+   * - PACT
+     - met3
+     - bottom plate of the gate units
+
+The inner nets ``gate`` and ``xtail`` carry their schematic names as plain
+labels, so that a bench can probe ``xservo.gate`` in the extracted cell.
+
+Area
+----
+
+The cell is 192.72 um wide and 97.70 um tall, 18,829 um2 as ``make layout``
+prints it. The budget is 12,000 um2, but the 17 MIM units alone hold
+15,300 um2 of capacitor, and with the kit's enclosure and spacing rules the
+array is the cell's size. The devices and their wiring fill about half of
+the area under it.
+
+Sign-off
+--------
+
+Run ``signoff run signoff/boa_servo.toml`` after ``make layout``. It ends in
+SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC, the kit's KLayout deck and Magic's full rules
+     - no violation
+   * - LVS, Magic's extraction against ``blocks/boa_servo.spice``
+     - 82 devices and 11 ports match, after the 5 dummies are dropped
+   * - Wiring capacitance (pex)
+     - 2814 fF, of which 1416 fF lies between the MIM plates
+   * - Integrator ratio row (``servo_integrator_ratio``, 1.74 to 1.93)
+     - met at all three corners, 1.8340 to 1.8342
+
+Magic extracts about 80 fF between the plates of each 30x30 MIM unit beside
+the kit's device, so each integrator reads about 4.6 % above its schematic
+value, and the channel's high-pass corner falls by about 5 Hz with the
+servo drawn.
+
+``benches/servo_integrators.sp`` drives the extracted cell with
+``boa_bias`` and ``boa_cs`` as its loads. Each servo's sense input is closed
+to its node at DC only and driven at 1 kHz through a 1 nF capacitor, and
+1 mF capacitors hold PACT, PBL and Y at AC ground through ammeters. The
+signal current of each integrator then leaves through its bottom plate's
+ammeter, and the bench prints its capacitance as that current over the top
+plate's voltage, ``gate_pf`` from the X servo's drive and ``trim_pf`` from
+the Y servo's. The row judges ``integrator_ratio``, the first over the
+second. Either capacitance alone moves by 12 % over the corners, more than
+one unit, but the ratio stays at 11 units over 6. The figures come from
+``signoff sim signoff/boa_servo.toml servo_integrators --corner
+tt,ss_1v62_0c,ff_1v98_70c --samples 0``, and the schematic's from the same
+command with ``--schematic``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gate_pf
+     - trim_pf
+     - integrator_ratio
+     - integrator_ratio, schematic
+   * - tt
+     - 20.92
+     - 11.41
+     - 1.8341
+     - 1.8335
+   * - ss_1v62_0c
+     - 23.36
+     - 12.74
+     - 1.8340
+     - 1.8335
+   * - ff_1v98_70c
+     - 18.61
+     - 10.14
+     - 1.8342
+     - 1.8335
+
+The same bench on copies of the configuration whose schematic lacks one
+gate unit, has one more, or lacks one TRIM unit, gave 1.667, 2.000 and 2.200
+at tt. The bench does not judge either servo's transconductance, and runs
+without mismatch samples.

@@ -39,11 +39,11 @@ extracted in every bench.
 | Folder | Contents |
 |---|---|
 | `blocks/` | the seven leaf cells, one hand-written subcircuit a file |
-| `layout/` | `boa_core.tcl`, the Magic script that draws the matched core, and `plot_core.py`, which draws its picture |
+| `layout/` | one Magic script a drawn cell (`boa_core.tcl` and the six other leaves, `boa_channel.tcl` for the macro), their shared paint helpers in `paint.tcl`, and `plot_core.py`, which draws the pictures |
 | `top/` | `boa_channel.spice`, which wires the leaves (and `boa_channel_loop`, the same channel with each servo's sense input on its own port for the loop-gain bench) |
 | `benches/` | one ngspice deck a bench, the electrode model, the noise breakdown, sampled noise and windowed THD scripts and the datasheet's curve decks |
 | `model/` | `boa_channel.sv`, the real-number model, its benches and tests, `extract.py` (the model bench) and the long-record scripts |
-| `signoff/` | `channel.toml` (the channel), `core.toml` (the drawn core), the copy of the locked limits, `pending` and the p-well junction model bridge |
+| `signoff/` | `channel.toml` (the channel), `core.toml` and one configuration for each other drawn leaf, `macro.toml` (the drawn channel macro), the copy of the locked limits, `pending` and the p-well junction model bridge |
 | `doc/` | `datasheet.rst`, `design_review.rst`, `port_note.rst`, `design_notes.rst`, `layout.rst`, the plots and their scripts |
 | `tests/` | netlist rules and the scripts' cases, the spike-train generator and its output, the planted faults, and `crossings.toml` and `curves.toml` for the runs outside CI |
 
@@ -113,13 +113,16 @@ also need matplotlib (`python3 -m pip install matplotlib`).
   offset through the channel at tt, and prints the gain of each spike
   (`spike_gain_db`), taken from the difference of a run with the spikes and
   one without.
-- `make layout` builds the matched core from `layout/boa_core.tcl` into
-  `build/layout/`, and `make layout-plot` redraws `doc/boa_core_layout.png`.
+- `make layout` builds every drawn leaf and the channel macro from their
+  scripts in `layout/` into `build/layout/`, and `make layout-plot` redraws
+  the layout pictures in `doc/`.
+- `make buf-devices` matches the drawn buffer against its schematic without
+  its deep n-well junction diodes, which the kit's extraction cannot make
+  (see `signoff/pending`).
 - `make test` runs `make sim` first, as on a fresh clone, then the netlist
   rules, the scripts' cases and the model's testbench, checks the generated
-  spike train, builds the layout and runs
-  `signoff run signoff/core.toml` and `signoff run signoff/channel.toml`
-  whole, as CI does.
+  spike train, builds the layout and runs `signoff run` whole on every
+  configuration in `signoff/`, as CI does.
 - `make model-test` runs the model's self-checking Icarus testbench.
 - `make spikes-model` drives the one-second spike train through the model,
   and `make linearity` sweeps its 1 kHz amplitude up to 1 % THD.
