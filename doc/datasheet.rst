@@ -10,8 +10,8 @@ mirrors copy 1:5 into node X, and from one common-source stage. Two
 subthreshold gm-C servos hold every DC level and remove the electrode offset
 without an input capacitor or trim. The X servo holds X against a replica of
 the second stage's input diode and sets the high-pass corner near 120 Hz, so
-field potentials reach OUT 17 to 19 dB down. The Y servo holds OUT at VREF.
-A MIM capacitor at Y sets the low-pass corner near 15 kHz, which limits the
+field potentials reach OUT 17 to 18 dB down. The Y servo holds OUT at VREF.
+A MIM capacitor at Y sets the low-pass corner near 14 kHz, which limits the
 noise that an ADC at 31.25 kS/s folds into band.
 
 Block diagram
@@ -35,8 +35,8 @@ bias line from the 1 uA at IBIAS. Both servos sit in ``boa_servo``, and the
 X reference with its trim device in ``boa_cs``. The X servo sees only the
 few millivolts that X carries, so a plain lvt pair serves it linearly. The Y
 servo sees the whole output swing but crosses near 15 Hz, so its share of
-the distortion in band stays small. The matched core ``boa_core`` is drawn
-in Magic (``doc/layout.rst``); the other blocks are schematics.
+the distortion in band stays small. Every leaf is drawn in Magic
+(``doc/layout.rst``), and the channel is drawn as one macro from them.
 
 Pins
 ----
@@ -94,14 +94,15 @@ Sources of the figures
 
 Each figure names its source and the run that made it.
 
-* **extracted** means the channel with the drawn ``boa_core`` extracted
-  (capacitance only) and the other six blocks as schematics with estimated
-  wire loads. Signoff labels these figures "schematic", because not every
-  block is drawn.
+* **extracted** means the channel with six of its seven leaves extracted
+  from their drawn layouts (capacitance only) and the buffer ``boa_buf`` as
+  its schematic, with its deep n-well junction diodes, which the kit's
+  extraction cannot make. Signoff labels these figures "schematic", because
+  one leaf is a schematic.
 * **schematic** means every block as a schematic.
 * **model** means the real-number model ``model/boa_channel.sv``, with its
   parameters from block benches at the same corner.
-* **layout** means the drawn core alone.
+* **layout** means a drawn cell alone, or the drawn macro.
 
 The runs are:
 
@@ -140,72 +141,72 @@ Min and max are over the three corners unless the row names samples.
      - Source, run
    * - Midband gain at 1 kHz
      - 48 to 60
-     - 53.78
      - 53.80
      - 53.81
+     - 53.83
      - dB
      - extracted, A
    * - Gain over 30 mismatch samples at tt (``cmrr`` differential gain)
      - 
-     - 53.59
+     - 53.47
      - 
-     - 54.00
+     - 54.18
      - dB
      - extracted, A
    * - Gain sigma over mismatch (stretch)
      - at most 0.5
      - 
-     - 0.12
+     - 0.17
      - 
      - dB
      - extracted, A
    * - Passband departure, 300 Hz to 7.9 kHz
      - at most 3
-     - 0.80
-     - 0.80
-     - 0.86
+     - 0.92
+     - 0.92
+     - 0.97
      - dB
      - extracted, A
    * - Output DC from mid-supply, 30 samples at tt
      - at most 150
-     - 0.3
+     - 0.1
      - 5.2 (mean)
-     - 13.6
+     - 14.3
      - mV
      - extracted, A
    * - CMRR at 1 kHz, 30 samples at tt
      - at least 60
-     - 88.2
+     - 87.9
      - 97.9 (mean)
-     - 103.7
+     - 103.5
      - dB
      - extracted, A
    * - Input-referred noise, 300 Hz to 7.9 kHz
      - at most 8 (tt)
-     - 5.85
-     - 6.44
-     - 7.30
+     - 5.81
+     - 6.39
+     - 7.22
      - uVrms
      - extracted, A at tt, F at the others
    * - Input-referred noise (stretch)
      - at most 5
      - 
-     - 6.44, missed
+     - 6.39, missed
      - 
      - uVrms
      - extracted, A
    * - THD, 500 uVpp differential at 1 kHz
      - at most 1
-     - 0.045
-     - 0.045
-     - 0.21
+     - 0.063
+     - 0.063
+     - 0.19
      - %
      - extracted, A
    * - THD, 30 samples at ss_1v62_0c
      - at most 1
-     - 0.16
+     - 0.14
      - 
-     - 0.27
+     - 0.25
      - %
      - extracted, A
    * - Supply current
@@ -217,23 +218,23 @@ Min and max are over the three corners unless the row names samples.
      - extracted, A at tt, F at the others
    * - Spike train on a field potential, gain of each of 16 spikes
      - 48 to 60
-     - 53.74
-     - 53.77 to 53.78
-     - 53.80
+     - 53.75
+     - 53.78 to 53.80
+     - 53.82
      - dB
      - extracted, A
    * - Servo loop phase margin, the smaller of the X and Y servos
      - at least 60
-     - 81.3
-     - 81.7
-     - 81.8
+     - 80.9
+     - 81.4
+     - 81.5
      - deg
      - extracted, A
    * - Model against transistors, 1 kHz gain
      - at most 0.5
-     - 0.0005
-     - 0.0005
-     - 0.011
+     - 0.014
+     - 0.014
+     - 0.023
      - dB
      - model and extracted, A
    * - Core mirror gain on real loads
@@ -261,7 +262,8 @@ Min and max are over the three corners unless the row names samples.
 The stretch noise row is out of reach at this supply current:
 ``doc/design_notes.rst`` gives the attempts and the breakdown. The noise
 rose from 5.54 to 6.44 uVrms at tt when the X servo took over the high-pass
-corner, since its shot noise reaches X within the loop's bandwidth.
+corner, since its shot noise reaches X within the loop's bandwidth, and is
+6.39 uVrms with the leaves drawn.
 
 The crossings of run D were last run before the servo was split in two, on
 the channel whose high-pass corner was 23 to 33 Hz. ``doc/design_notes.rst``
@@ -291,43 +293,43 @@ that a recording brings, in run A at the three corners.
      - Source, run
    * - High-pass corner (-3 dB from the 1 kHz gain)
      - 80 to 200
-     - 108.9
-     - 119.4
-     - 125.3
+     - 104.6
+     - 114.5
+     - 119.7
      - Hz
      - extracted, A (``hp_corner``)
    * - Low-pass corner (-3 dB from the 1 kHz gain)
      - 12 to 20
-     - 15.03
-     - 15.40
-     - 15.29
+     - 14.20
+     - 14.48
+     - 14.31
      - kHz
      - extracted, A (``lp_corner``)
    * - THD of a 500 uVpp 1 kHz tone on a 1 mVpp 20 Hz field potential, worst of four windows
      - at most 1
-     - 0.39
-     - 0.14
+     - 0.38
      - 0.15
+     - 0.17
      - %
      - extracted, A (``thd_field_potential``)
    * - The field potential alone at OUT
      - 
-     - 68
+     - 72
+     - 65
      - 61
-     - 57
      - mVpp
      - extracted, A (``lfp``)
    * - THD, 500 uVpp differential at 300 Hz
      - at most 1
      - 0.18
-     - 0.074
+     - 0.076
      - 0.13
      - %
      - extracted, A (``thd_300hz``)
    * - Power-up, supply ramp to OUT within 150 mV of mid-supply
      - at most 1500
-     - 38.6
-     - 18.3
+     - 39.6
+     - 18.1
      - 6.3
      - ms
      - extracted, A
@@ -340,16 +342,16 @@ that a recording brings, in run A at the three corners.
      - extracted, A
    * - Model's high-pass corner
      - 80 to 200
-     - 126.7
-     - 138.5
-     - 145.7
+     - 122.0
+     - 132.9
+     - 139.4
      - Hz
      - model, A
    * - Model against transistors, THD at 1.5 mVpp and 1 kHz
      - at most 3
-     - 1.71
-     - 0.61
-     - 1.27
+     - 2.68
+     - 1.59
+     - 2.12
      - dB
      - model and extracted, A
 
@@ -360,9 +362,9 @@ into the field potential's second period. Before the servo was split, the
 same case gave 3.4 % at ss_1v62_0c.
 
 The high-pass response is that of the two servos nested, a second order
-below the corner, so a 20 Hz field potential reaches OUT 17 to 19 dB below
+below the corner, so a 20 Hz field potential reaches OUT 17 to 18 dB below
 the 1 kHz gain (``make plots``, gain curve). The X servo's own loop crosses
-at 141 to 162 Hz and the Y servo's at 15 to 16 Hz (``stability``).
+at 136 to 155 Hz and the Y servo's at 14 to 15 Hz (``stability``, run F).
 
 Electrode offset
 ----------------
@@ -432,15 +434,15 @@ ADC.
      - Source, run
    * - Input-referred noise, 300 Hz to 7.9 kHz, with the aliases of an ADC at 31.25 kS/s
      - 6.70
-     - 7.38
-     - 8.31
-     - uVrms
+     - 6.59
+     - 7.24
+     - 8.14
      - extracted, F (``sampled_noise``)
    * - The part of it folded in from above 15.6 kHz
      - 3.26
-     - 3.59
-     - 3.98
-     - uVrms
+     - 3.11
+     - 3.41
+     - 3.75
      - extracted, F
    * - Output noise, 10 Hz to 100 kHz
      - 4.97
@@ -474,9 +476,9 @@ ADC.
      - extracted, C
    * - X servo's input swing for 500 uVpp at 1 kHz
      - 1.82
+     - 1.82
      - 1.77
-     - 1.72
-     - mVpp
+     - 1.73
      - extracted, A (``thd``)
 
 ``benches/sampled_noise.py`` folds the output noise density of ``.noise``,
@@ -525,38 +527,34 @@ at DC through 1 GOhm:
 
    Input-referred noise density at tt, extracted (``make plots``).
 
-Noise by device group
----------------------
+Noise by block
+--------------
 
-The ``noise`` bench prints each device group's share of the input-referred
-noise at tt (run A). The extracted core loses its device names, so its pair
-and mirror bank appear together.
+The ``noise`` bench prints each block's share of the input-referred noise
+at tt (run A). The extracted leaves lose their device names, so the shares
+come by block.
 
 .. list-table::
    :header-rows: 1
 
-   * - Group (both sides)
+   * - Block
      - uVrms, 300 Hz to 7.9 kHz
    * - core: input pair and 1:5 mirror bank
      - 4.23
-   * - servos, their replica and reference lines
-     - 3.21
-   * - level-shifter followers
-     - 2.35
-   * - fold mirror
-     - 1.84
-   * - second stage (MN_L, M2)
-     - 1.48
-   * - level-shifter sinks
-     - 1.20
-   * - Y load and its bias line
-     - 0.79
-   * - second stage, other devices
-     - 0.27
+   * - servos and their replica and reference lines
+     - 3.03
+   * - level shifters
+     - 2.64
+   * - fold mirror and tail
+     - 1.85
+   * - second stage, its load and its X reference
+     - 1.57
    * - bias lines
-     - 0.14
+     - 0.90
+   * - buffer
+     - 0.01
    * - total
-     - 6.44
+     - 6.39
 
 The real-number model
 ---------------------
@@ -621,14 +619,14 @@ It then runs the model at 1 kHz against the channel's ``ac`` bench, and at
      - 0.987
      - V/V
    * - X_SERVO_HZ
-     - 141.4
-     - 153.8
-     - 161.8
+     - 136.2
+     - 147.5
+     - 154.7
      - Hz
    * - Y servo corner (SERVO_GM_HZ x Y_RES x BUF_GAIN)
-     - 14.9
+     - 14.3
+     - 14.8
      - 15.5
-     - 16.3
      - Hz
    * - SERVO_I_MAX
      - 8.4
@@ -636,14 +634,14 @@ It then runs the model at 1 kHz against the channel's ``ac`` bench, and at
      - 11.9
      - pA
    * - High-pass corner
-     - 126.7
-     - 138.5
-     - 145.7
+     - 122.0
+     - 132.9
+     - 139.4
      - Hz
    * - LP_HZ
-     - 14.9
-     - 15.2
-     - 15.1
+     - 13.8
+     - 14.0
+     - 13.8
      - kHz
    * - OFFSET_V
      - 5.0
@@ -652,41 +650,41 @@ It then runs the model at 1 kHz against the channel's ``ac`` bench, and at
      - mV
    * - NOISE_VHZ
      - 67
-     - 74
-     - 84
+     - 73
+     - 83
      - nV/sqrt(Hz)
    * - A2
-     - -10.7
-     - 3.6
-     - 7.7
+     - -9.1
+     - 5.1
+     - 9.5
      - 1/V
    * - A3
-     - -2.53e4
-     - -1.10e4
-     - -6.89e3
+     - -2.62e4
+     - -1.26e4
+     - -9.42e3
      - 1/V2
    * - Model gain at 1 kHz
-     - 53.77
-     - 53.80
-     - 53.80
-     - dB
-   * - Transistor gain at 1 kHz
      - 53.78
      - 53.80
      - 53.81
      - dB
+   * - Transistor gain at 1 kHz
+     - 53.80
+     - 53.81
+     - 53.83
+     - dB
    * - Model THD at 1.5 mVpp and 1 kHz
-     - 3.52
-     - 0.40
-     - 0.30
+     - 3.49
+     - 0.41
+     - 0.38
      - %
    * - Transistor THD at 1.5 mVpp and 1 kHz
-     - 2.89
-     - 0.38
-     - 0.26
+     - 2.56
+     - 0.34
+     - 0.30
      - %
 
-The model's high-pass corner lies 18 to 20 Hz above the channel's ``ac``
+The model's high-pass corner lies 17 to 20 Hz above the channel's ``ac``
 figure. The model takes each servo's corner from that servo's loop in the
 block bench, while the channel's corner is read off the whole response.
 
@@ -744,9 +742,9 @@ side. ``doc/layout.rst`` gives the floorplan.
 What was not run
 ----------------
 
-* Only ``boa_core`` is drawn in the figures above. The other blocks, the
-  wiring between blocks and the integrators are schematics with estimated
-  loads.
+* The channel's benches run on the extracted leaves, without the wiring
+  between them, which only the macro carries (run I). The buffer runs as its
+  schematic.
 * Extraction is capacitance only.
 * ngspice has no periodic noise. The noise figures come from ``.noise`` at
   the operating point, and transient benches are noiseless.

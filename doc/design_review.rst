@@ -10,8 +10,8 @@ F1 to F4, and the second landed channel under the inputs that a recording
 brings (spikes and tones on field potentials, electrode offsets, an ADC),
 which gave G1 to G5. Unless a row names another command, the figures come from
 ``signoff run signoff/channel.toml`` (whole, the corners of
-``signoff/channel.limits.toml``, the drawn core extracted and the other
-blocks as schematics) or from ``signoff sim signoff/channel.toml BENCH
+``signoff/channel.limits.toml``, six leaves extracted and the buffer as
+its schematic) or from ``signoff sim signoff/channel.toml BENCH
 --corner CORNER --samples 0``.
 
 .. list-table::
@@ -31,16 +31,16 @@ blocks as schematics) or from ``signoff sim signoff/channel.toml BENCH
        3 nA on 20 pF of MIM, which sees only the few millivolts at X (see
        G1 and G2). The Y servo, the symmetric pair with the 16:1 division,
        crosses near 15 Hz.
-     - ``ac`` at tt, ss_1v62_0c and ff_1v98_70c: f_low 119, 109 and
-       125 Hz, passband_dev at most 0.86 dB (rows ``hp_corner`` and
-       ``passband``). ``stability``: X servo crossover 154 Hz at tt.
+     - ``ac`` at tt, ss_1v62_0c and ff_1v98_70c: f_low 114, 105 and
+       120 Hz, passband_dev at most 0.97 dB (rows ``hp_corner`` and
+       ``passband``). ``stability``: X servo crossover 147 Hz at tt.
    * - R2
      - The Y load runs into its knee at ss, so THD is about 3 %.
      - serious
      - Buffer follower in its own p-well with the body on OUT, sixteen W40
        L0.5 units at 0.5 uA. The Y load is in weak inversion (W100 L16
        units).
-     - ``thd``: 0.04 % at tt, 0.21 % at ss_1v62_0c, 0.10 % at ff_1v98_70c.
+     - ``thd``: 0.06 % at tt, 0.19 % at ss_1v62_0c, 0.12 % at ff_1v98_70c.
        Load source-drain voltage 0.50 V at ss_1v62_0c (printed by ``thd``
        and ``dc``). The crossing with the passives low
        (``make crossings``, before the servo split): 0.25 %.
@@ -52,7 +52,7 @@ blocks as schematics) or from ``signoff sim signoff/channel.toml BENCH
        at OUT is scaled down by its 15 Hz crossover over the signal
        frequency. The X servo, which sets the corner, sees no more than
        2 mVpp (G2).
-     - ``thd`` at tt: 0.04 % at 1 kHz, 0.07 % at 300 Hz. ``servo`` alone
+     - ``thd`` at tt: 0.06 % at 1 kHz, 0.08 % at 300 Hz. ``servo`` alone
        (``make servo-linearity``): Y servo output THD 5.7 to 8.3 % at
        +-125 mV and 1 kHz.
    * - R4
@@ -62,7 +62,7 @@ blocks as schematics) or from ``signoff sim signoff/channel.toml BENCH
      - Gain set from kit sweeps. The Y stage's Early voltage was also wrong
        (see ``doc/design_notes.rst``). The gain is set by the unit ratio of
        M2 to MN_L and the load, not by gm/I.
-     - ``ac`` gain_1k: 53.80 dB at tt, 53.78 at ss_1v62_0c, 53.81 at
+     - ``ac`` gain_1k: 53.81 dB at tt, 53.80 at ss_1v62_0c, 53.83 at
        ff_1v98_70c.
    * - R5
      - The noise allocation does not add up and the Y-load bias line was
@@ -70,9 +70,9 @@ blocks as schematics) or from ``signoff sim signoff/channel.toml BENCH
      - serious
      - Pair and fold devices of 1000 um2 a side, mirror units of four L20
        devices in series, L 80 bias sinks, a 1:1 Y-load bias line.
-     - ``noise`` at tt: 6.44 uVrms (limit 8, stretch 5 missed), 5.54 uVrms
-       before the X servo added 3.21 uVrms (G1). The bench prints the
-       contribution of each device group (see F2).
+     - ``noise`` at tt: 6.39 uVrms (limit 8, stretch 5 missed), 5.54 uVrms
+       before the X servo added about 3 uVrms (G1). The bench prints the
+       contribution of each block (see F2).
    * - R6
      - A stacked PMOS cascode fold puts OUTA below VSS at 1.62 V.
      - moderate
@@ -89,7 +89,7 @@ blocks as schematics) or from ``signoff sim signoff/channel.toml BENCH
        branch, and the Y servo's to PBL, so both start near their working
        points with the actuator near its working current. A ``powerup``
        bench with rows of the project's own.
-     - ``powerup``: settles in 18 ms at tt, 39 ms at ss_1v62_0c and 6 ms
+     - ``powerup``: settles in 18 ms at tt, 40 ms at ss_1v62_0c and 6 ms
        at ff_1v98_70c, with a peak supply current of at most 34.0 uA.
    * - R8
      - Simulator defaults are the size of the servo's currents.
@@ -143,9 +143,9 @@ blocks as schematics) or from ``signoff sim signoff/channel.toml BENCH
      - Two 20x20 MIM units at Y set the corner near 15 kHz. The
        ``sampled_noise`` bench folds the output noise to 1 MHz into band as
        an ADC at 31.25 kS/s would, through ``benches/sampled_noise.py``.
-     - Row ``lp_corner`` (12 to 20 kHz): 15.0 to 15.4 kHz. ``sampled_noise``
-       at tt: 7.38 uVrms with the aliases (6.45 in band, 3.59 aliased).
-       Passband row with both corners at their ends: at most 0.86 dB.
+     - Row ``lp_corner`` (12 to 20 kHz): 14.2 to 14.5 kHz. ``sampled_noise``
+       at tt: 7.24 uVrms with the aliases (6.39 in band, 3.41 aliased).
+       Passband row with both corners at their ends: at most 0.97 dB.
    * - F4
      - The actuator covers only about +-8 mV of electrode DC offset, and
        recovery after power-up or an overload takes up to about a second.
@@ -154,21 +154,21 @@ blocks as schematics) or from ``signoff sim signoff/channel.toml BENCH
        integrators return to bias lines near their working points (R7).
      - ``make datasheet-figures``: the gain and passband rows hold from -16
        mV (ss_1v62_0c) to beyond +20 mV of electrode offset, and recovery
-       after a 20 mV, 20 ms overload takes 4.6 to 5.3 ms. ``powerup``: at
-       most 39 ms. See G3 for the range over mismatch.
+       after a 20 mV, 20 ms overload takes about 5 ms. ``powerup``: at
+       most 40 ms. See G3 for the range over mismatch.
    * - G1
      - A 500 uVpp 1 kHz tone on a 1 mVpp 20 Hz field potential reached
        3.4 % THD at ss_1v62_0c, because the 23 to 32 Hz corner passed the
        field potential at nearly full gain and the Y load ran out of
        headroom.
      - serious
-     - The high-pass corner rose to 109 to 125 Hz, set by an X servo that
+     - The high-pass corner rose to 105 to 120 Hz, set by an X servo that
        sees only X's few millivolts, and a Y servo at about 15 Hz holds the
-       output level. The field potential reaches OUT 17 to 19 dB down.
+       output level. The field potential reaches OUT 17 to 18 dB down.
      - Row ``thd_field_potential`` (``benches/lfp.sp``, four windows over
        the field potential's period, the tone taken as the difference from
-       a run without it, through ``benches/tone_windows.py``): 0.14 % at
-       tt, 0.39 % at ss_1v62_0c, 0.15 % at ff_1v98_70c. Row ``hp_corner``.
+       a run without it, through ``benches/tone_windows.py``): 0.15 % at
+       tt, 0.38 % at ss_1v62_0c, 0.17 % at ff_1v98_70c. Row ``hp_corner``.
    * - G2
      - The servo OTA was linear over only about +-45 mV against +-125 mV in
        band, so it rectified the tone and its THD share grew as f_HP / f.
@@ -178,11 +178,11 @@ blocks as schematics) or from ``signoff sim signoff/channel.toml BENCH
        sees the whole swing, but its crossover near 15 Hz keeps its share
        small. A stack of diode levels for +-250 mV of linear range did not
        fit at 1.62 V (``doc/design_notes.rst``).
-     - Row ``thd_300hz``: 0.07 % at tt, 0.18 % at ss_1v62_0c, 0.13 % at
+     - Row ``thd_300hz``: 0.08 % at tt, 0.18 % at ss_1v62_0c, 0.13 % at
        ff_1v98_70c. ``thd`` prints the X servo's input swing. ``make
        servo-linearity``: the X servo's Gm at +-10 mV is within 0.7 % of
        its small-signal Gm. ``servo_stability``: 81 deg (Y) and 88 deg (X).
-       ``powerup``: at most 39 ms. R8 rerun as above.
+       ``powerup``: at most 40 ms. R8 rerun as above.
    * - G3
      - The electrode offset range was stated without mismatch.
      - moderate
@@ -205,9 +205,9 @@ blocks as schematics) or from ``signoff sim signoff/channel.toml BENCH
        the nested X and Y servos, each corner from its loop in a block
        bench.
      - Row ``model_thd`` (model against transistors at 1.5 mVpp and 1 kHz,
-       a tone not used in the fit): 0.61 dB at tt, 1.71 dB at ss_1v62_0c,
-       1.27 dB at ff_1v98_70c. Row ``model_hp_corner``
-       (80 to 200 Hz): 126.7 to 145.7 Hz. ``make linearity``: 1 % THD at
+       a tone not used in the fit): 1.59 dB at tt, 2.68 dB at ss_1v62_0c,
+       2.12 dB at ff_1v98_70c. Row ``model_hp_corner``
+       (80 to 200 Hz): 122.0 to 139.4 Hz. ``make linearity``: 1 % THD at
        1.78 mVpp in the model at tt, against 0.10 % at 1 mVpp and 1.45 % at
        2 mVpp on the transistors (``make thd-points``).
    * - G5
@@ -218,7 +218,7 @@ blocks as schematics) or from ``signoff sim signoff/channel.toml BENCH
        electrode offset. The bench runs with and without the spikes and
        takes each spike's gain from the difference, slot by slot.
      - Rows ``function_tt`` and ``function`` on 16 spikes at each corner:
-       53.74 to 53.80 dB, spread at most 0.023 dB. On a copy with the
+       53.75 to 53.82 dB. On a copy with the
        buffer's body on VSS (``tests/faults/buffer_body_on_vss.patch``),
        ``signoff sim ... function --corner ss_1v62_0c`` read 52.43 to
        52.58 dB, with a spread of 0.15 dB.

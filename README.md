@@ -8,9 +8,11 @@ comes from ratioed cascode current mirrors (1:5) and one common-source
 stage. Two subthreshold gm-C servos hold every DC level, so the channel
 needs no input capacitor and no trim. The X servo holds the high-impedance
 node X and sets the high-pass corner near 120 Hz, and the Y servo holds OUT
-at VREF. Two MIM units at Y set the low-pass corner near 15 kHz. The
-matched core (the input pair and its mirror bank) is drawn in Magic and runs
-extracted in every bench.
+at VREF. Two MIM units at Y set the low-pass corner near 14 kHz. Every
+leaf is drawn in Magic, and the channel's benches run on the extracted
+leaves, all but the buffer, whose deep n-well junctions the kit's
+extraction cannot match (see `signoff/pending`). The channel is also drawn
+as one macro, `boa_channel`, from those leaves.
 
 ```
  INP -[LS]- LSP -+  PMOS pair, 1:5 high-swing cascode       +- fold mirror (1:1, low-voltage cascode) -+
@@ -49,45 +51,47 @@ extracted in every bench.
 
 ## Results
 
-`doc/datasheet.rst` gives every figure with its source and run. The matched
-core `boa_core` is drawn and extracted (capacitance only), and every channel
-bench runs with it. The other six blocks are schematics with estimated wire
-loads, so signoff labels the channel's figures "schematic". The runs are
-`signoff run signoff/channel.toml` and `signoff run signoff/core.toml`
-(whole: the corners tt, ss_1v62_0c and ff_1v98_70c, and 30 fixed-seed
-mismatch samples at tt where a row asks for them, at ss_1v62_0c for
-`thd_mismatch_ss`). Both end in SIGNOFF PASS.
+`doc/datasheet.rst` gives every figure with its source and run. Six of the
+seven leaves run extracted (capacitance only) in every channel bench; the
+buffer stays a schematic with its junction diodes, so signoff labels the
+channel's figures "schematic". The runs are `signoff run` on each
+configuration in `signoff/` (whole: the corners tt, ss_1v62_0c and
+ff_1v98_70c, and 30 fixed-seed mismatch samples at tt where a row asks for
+them, at ss_1v62_0c for `thd_mismatch_ss`). Every configuration ends in
+SIGNOFF PASS except `boa_buf.toml` and `macro.toml`, which end in SIGNOFF
+OPEN on their LVS items, held in `signoff/pending` as tool items with their
+stand-ins.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
-| Midband gain at 1 kHz | 48 to 60 dB | 53.78 to 53.81 dB | all corners | extracted core |
-| Passband departure, 300 Hz to 7.9 kHz | at most 3 dB | 0.86 dB worst | ss_1v62_0c | extracted core |
-| Output DC from mid-supply | at most 150 mV | 13.6 mV worst | tt, 30 samples | extracted core |
-| CMRR at 1 kHz | at least 60 dB | 88.2 dB worst | tt, 30 samples | extracted core |
-| Input-referred noise, 300 Hz to 7.9 kHz (.noise) | at most 8 uVrms | 6.44 uVrms | tt | extracted core |
-| THD, 500 uVpp at 1 kHz | at most 1 % | 0.21 % worst | ss_1v62_0c | extracted core |
-| THD under mismatch (own row) | at most 1 % | 0.27 % worst | ss_1v62_0c, 30 samples | extracted core |
-| Supply current | at most 40 uA | 33.8 uA | tt | extracted core |
-| Spike train on a 1 mVpp 20 Hz field potential and a 5 mV electrode offset, gain of each of 16 spikes | 48 to 60 dB | 53.77 to 53.78 dB at tt, 53.74 to 53.80 dB | all corners | extracted core |
-| Servo loop phase margin, the smaller of the two servos | at least 60 deg | 81.3 deg worst | ss_1v62_0c | extracted core |
-| Model against transistors, 1 kHz gain | at most 0.5 dB | 0.011 dB worst | ss_1v62_0c | model and extracted core |
-| High-pass corner (own row) | 80 to 200 Hz | 108.9 to 125.3 Hz | all corners | extracted core |
-| Low-pass corner (own row) | 12 to 20 kHz | 15.0 to 15.4 kHz | all corners | extracted core |
-| THD of a 500 uVpp 1 kHz tone on a 1 mVpp 20 Hz field potential, worst window (own row) | at most 1 % | 0.39 % worst | ss_1v62_0c | extracted core |
-| THD, 500 uVpp at 300 Hz (own row) | at most 1 % | 0.18 % worst | ss_1v62_0c | extracted core |
-| Model's high-pass corner (own row) | 80 to 200 Hz | 126.7 to 145.7 Hz | all corners | model |
-| Model against transistors, THD at 1.5 mVpp (own row) | at most 3 dB | 1.71 dB worst | ss_1v62_0c | model and extracted core |
-| Power-up settling to within 150 mV (own row) | at most 1500 ms | 38.6 ms worst | ss_1v62_0c | extracted core |
-| Peak supply current after power-up (own row) | at most 40 uA | 34.0 uA worst | ff_1v98_70c | extracted core |
-| Gain sigma over mismatch (stretch) | at most 0.5 dB | 0.12 dB | tt, 30 samples | extracted core |
-| Noise (stretch) | at most 5 uVrms | 6.44 uVrms, missed | tt | extracted core |
+| Midband gain at 1 kHz | 48 to 60 dB | 53.80 to 53.83 dB | all corners | extracted leaves |
+| Passband departure, 300 Hz to 7.9 kHz | at most 3 dB | 0.97 dB worst | ss_1v62_0c | extracted leaves |
+| Output DC from mid-supply | at most 150 mV | 14.3 mV worst | tt, 30 samples | extracted leaves |
+| CMRR at 1 kHz | at least 60 dB | 87.9 dB worst | tt, 30 samples | extracted leaves |
+| Input-referred noise, 300 Hz to 7.9 kHz (.noise) | at most 8 uVrms | 6.39 uVrms | tt | extracted leaves |
+| THD, 500 uVpp at 1 kHz | at most 1 % | 0.19 % worst | ss_1v62_0c | extracted leaves |
+| THD under mismatch (own row) | at most 1 % | 0.25 % worst | ss_1v62_0c, 30 samples | extracted leaves |
+| Supply current | at most 40 uA | 33.8 uA | tt | extracted leaves |
+| Spike train on a 1 mVpp 20 Hz field potential and a 5 mV electrode offset, gain of each of 16 spikes | 48 to 60 dB | 53.78 to 53.80 dB at tt, 53.75 to 53.82 dB | all corners | extracted leaves |
+| Servo loop phase margin, the smaller of the two servos | at least 60 deg | 80.9 deg worst | ss_1v62_0c | extracted leaves |
+| Model against transistors, 1 kHz gain | at most 0.5 dB | 0.023 dB worst | ff_1v98_70c | model and extracted leaves |
+| High-pass corner (own row) | 80 to 200 Hz | 104.6 to 119.7 Hz | all corners | extracted leaves |
+| Low-pass corner (own row) | 12 to 20 kHz | 14.2 to 14.5 kHz | all corners | extracted leaves |
+| THD of a 500 uVpp 1 kHz tone on a 1 mVpp 20 Hz field potential, worst window (own row) | at most 1 % | 0.38 % worst | ss_1v62_0c | extracted leaves |
+| THD, 500 uVpp at 300 Hz (own row) | at most 1 % | 0.18 % worst | ss_1v62_0c | extracted leaves |
+| Model's high-pass corner (own row) | 80 to 200 Hz | 122.0 to 139.4 Hz | all corners | model |
+| Model against transistors, THD at 1.5 mVpp (own row) | at most 3 dB | 2.68 dB worst | ss_1v62_0c | model and extracted leaves |
+| Power-up settling to within 150 mV (own row) | at most 1500 ms | 39.6 ms worst | ss_1v62_0c | extracted leaves |
+| Peak supply current after power-up (own row) | at most 40 uA | 34.0 uA worst | ff_1v98_70c | extracted leaves |
+| Gain sigma over mismatch (stretch) | at most 0.5 dB | 0.17 dB | tt, 30 samples | extracted leaves |
+| Noise (stretch) | at most 5 uVrms | 6.39 uVrms, missed | tt | extracted leaves |
 | Core mirror gain (own row, `core.toml`) | 4.75 to 5.25 | 4.98 to 5.00 | all corners | extracted core alone |
 | Core DRC and LVS (`core.toml`) | clean, match | clean, match | | layout |
 | Core area (reported only) | | 28,039 um2 (248.5 x 112.8 um) | | layout |
 
 The datasheet adds the recording figures (the electrode offset held over
 30 samples at ss_1v62_0c, the noise with the aliases of an ADC at
-31.25 kS/s, 7.38 uVrms at tt), the integration figures (PSRR, output noise
+31.25 kS/s, 7.24 uVrms at tt), the integration figures (PSRR, output noise
 to 100 kHz, NEF, overload recovery) and the model's long records. The
 noise stretch row is missed, and `doc/design_notes.rst` records the
 attempts. `make crossings` runs every bench at 20 more corners; its
