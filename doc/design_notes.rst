@@ -503,6 +503,38 @@ abstol at 1e-16. The high-pass corner moved from 125.2526 to 125.2533 Hz
 and the worst output offset from 21.567 to 21.562 mV, both by less than
 0.1 %.
 
+Drawing the leaves
+------------------
+
+* The Y load units and the reference source of ``boa_cs`` were first drawn
+  as five W20 fingers each. The kit's models are binned by finger width,
+  and the channel's ``ac`` bench on a copy of the schematic with the loads
+  split that way gave 53.56 dB at tt against 53.80 dB. Every PMOS of
+  ``boa_cs`` and the PBL diodes of ``boa_bias`` are now single fingers of
+  their schematic width, and the extracted line ratios match the
+  schematic's to four digits. A five-finger PBL line had lowered its ratio
+  by 3.7 %, to 0.954 at ss_1v62_0c.
+* Magic extracts about 80 fF between the plates of each 30x30 MIM unit
+  beside the kit's device, so both integrators read about 4.6 % above their
+  schematic values. With the servo drawn the high-pass corner falls by about
+  5 Hz, and with the second stage drawn the wiring at Y (about 200 fF
+  against the old 40 fF estimate) lowers the low-pass corner from 15.4 to
+  14.5 kHz at tt. Both stay inside their rows.
+* The buffer's deep n-well junctions have no extraction device in the kit's
+  Magic rules, so its LVS cannot match the schematic's ``dpw`` and ``ddn``.
+  The schematic keeps them, the channel keeps the buffer's schematic, and
+  ``make buf-devices`` matches every other device (see ``signoff/pending``).
+* Four leaves exceed their area budgets: the level shifters by their
+  dummies (9,096 against 8,000 um2), the second stage and the bias by their
+  gates alone (9,164 and 9,564 um2 of gate against 10,000 um2 each), and the
+  servo by its 17 MIM units (18,829 against 12,000 um2), whose array sets its
+  size with every device beneath it.
+* The servo's planted fault first cut the integrator in the schematic alone.
+  With the servo drawn, the channel simulates the extracted servo, so the
+  fault no longer moved the model's corner and was not caught. The patch now
+  cuts the integrator in the schematic and in the layout script alike, and
+  its fault entry rebuilds the layout.
+
 Benches
 -------
 
