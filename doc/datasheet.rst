@@ -445,33 +445,33 @@ ADC.
      - 3.75
      - extracted, F
    * - Output noise, 10 Hz to 100 kHz
-     - 4.97
-     - 5.49
-     - 6.19
+     - 4.90
+     - 5.39
+     - 6.07
      - mVrms
      - extracted, C
    * - The same, referred to the input by the 1 kHz gain
-     - 10.2
-     - 11.2
-     - 12.6
+     - 10.0
+     - 11.0
+     - 12.3
      - uVrms
      - extracted, C
    * - Noise efficiency factor, 300 Hz to 7.9 kHz
+     - 16.1
      - 16.2
-     - 16.3
-     - 16.2
+     - 16.0
      -
      - extracted, C
    * - PSRR at 1 kHz
-     - 54.6
-     - 61.0
-     - 60.9
+     - 53.8
+     - 63.2
+     - 63.3
      - dB
      - extracted, C
    * - Recovery after a 20 mV, 20 ms input overload
-     - 5.3
+     - 5.5
+     - 5.0
      - 4.8
-     - 4.6
      - ms
      - extracted, C
    * - X servo's input swing for 500 uVpp at 1 kHz
@@ -485,7 +485,8 @@ ADC.
 from 10 Hz to 1 MHz, into 300 Hz to 7.9 kHz as an ADC sampling OUT at
 31.25 kS/s would, and refers each part to the input by the gain at the
 frequency where it lands. It leaves out the ADC's own noise. Before the
-capacitor at Y the same figure was 9.9 uVrms at tt.
+capacitor at Y the same figure was 9.9 uVrms at tt, on the channel with only
+its core drawn.
 
 PSRR is lowest at ss_1v62_0c, because the second stage's PMOS load, whose
 gate follows VDD, has the least headroom there and its output conductance
@@ -700,20 +701,20 @@ The model's long records (run E, tt parameters from
    * - One-second spike train on a 1 mVpp 20 Hz field potential and a 5 mV
        electrode offset, 60 to 100 uV spikes
      - gain in 300 Hz to 7.9 kHz
-     - 53.78 dB
+     - 53.77 dB
    * -
      - spike peak over output noise, model band
-     - 16.6 dB
+     - 17.0 dB
    * -
      - spike peak over output noise, 300 Hz to 7.9 kHz
-     - 21.9 dB
+     - 22.1 dB
    * - Linearity sweep at 1 kHz, from 100 uVpp
      - 1 % THD point, model
      - 1.78 mVpp
    * -
      - 1 % THD, transistors (``make thd-points``)
-     - between 1 and 2 mVpp at tt (0.10 % at 1 mVpp, 1.45 % at 2 mVpp),
-       near 1 mVpp at ss_1v62_0c (0.85 % at 1 mVpp)
+     - between 1 and 2 mVpp at tt (0.12 % at 1 mVpp, 1.21 % at 2 mVpp),
+       just above 1 mVpp at ss_1v62_0c (0.78 % at 1 mVpp)
 
 .. figure:: plot_linearity.png
    :width: 90%

@@ -208,7 +208,7 @@ its schematic) or from ``signoff sim signoff/channel.toml BENCH
        a tone not used in the fit): 1.59 dB at tt, 2.68 dB at ss_1v62_0c,
        2.12 dB at ff_1v98_70c. Row ``model_hp_corner``
        (80 to 200 Hz): 122.0 to 139.4 Hz. ``make linearity``: 1 % THD at
-       1.78 mVpp in the model at tt, against 0.10 % at 1 mVpp and 1.45 % at
+       1.78 mVpp in the model at tt, against 0.12 % at 1 mVpp and 1.21 % at
        2 mVpp on the transistors (``make thd-points``).
    * - G5
      - The function rows drove spikes on a quiet electrode, so they

@@ -36,7 +36,7 @@ def main():
     axes.set_ylim(0, 60)
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Differential gain (dB)")
-    axes.set_title("boa_channel gain into 2 pF, extracted core")
+    axes.set_title("boa_channel gain into 2 pF, extracted leaves")
     finish(figure, axes, "lower center", "make plots: signoff sim tests/curves.toml gain_curve, runs in %s" % runs, png, "plot_gain")
     return 0
 

@@ -39,7 +39,7 @@ def main():
     axes.set_yticks([50, 100, 200, 500, 1000])
     axes.yaxis.set_major_formatter(ScalarFormatter())
     axes.yaxis.set_minor_formatter(NullFormatter())
-    axes.set_title("boa_channel input-referred noise at tt, extracted core")
+    axes.set_title("boa_channel input-referred noise at tt, extracted leaves")
     finish(figure, axes, "upper center", "make plots: signoff sim tests/curves.toml noise_curve (noiseless electrodes), runs in %s" % runs, png, "plot_noise")
     return 0
 
