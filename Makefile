@@ -21,7 +21,7 @@ spikes:
 clean:
 	rm -rf build
 
-.PHONY: layout layout-plot buf-devices
+.PHONY: layout layout-plot buf-devices macro-devices
 
 # drawn cells from their Magic scripts, into build/layout
 # The leaves come first, since the channel macro reads their cells.
@@ -42,6 +42,15 @@ buf-devices: layout
 	grep -v -E '^(dpw|ddn) ' blocks/boa_buf.spice > build/boa_buf_devices.spice
 	test $$(grep -c -E '^(dpw|ddn) ' blocks/boa_buf.spice) -eq 2
 	$(SIGNOFF) run tests/buf_devices.toml
+
+# the drawn macro against its schematic without the buffer's deep n-well junctions
+MACRO_SCHEMATIC := top/boa_channel.spice $(foreach cell,boa_bias boa_ls boa_core boa_fold boa_cs boa_servo,blocks/$(cell).spice)
+
+macro-devices: layout
+	cat $(MACRO_SCHEMATIC) > build/boa_channel_devices.spice
+	grep -v -E '^(dpw|ddn) ' blocks/boa_buf.spice >> build/boa_channel_devices.spice
+	test $$(grep -c -E '^(dpw|ddn) ' blocks/boa_buf.spice) -eq 2
+	$(SIGNOFF) run tests/macro_devices.toml
 
 # picture of the drawn core for doc/layout.rst
 layout-plot: layout
