@@ -52,9 +52,10 @@ macro-devices: layout
 	test $$(grep -c -E '^(dpw|ddn) ' blocks/boa_buf.spice) -eq 2
 	$(SIGNOFF) run tests/macro_devices.toml
 
-# picture of the drawn core for doc/layout.rst
+# pictures of the drawn core and the channel macro for doc/layout.rst
 layout-plot: layout
 	$${PYTHON_EXE:-python3} layout/plot_core.py
+	$${PYTHON_EXE:-python3} layout/plot_core.py build/layout/boa_channel.gds doc/boa_channel_layout.png
 
 .PHONY: crossings
 

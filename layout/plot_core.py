@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""boa_core layout plot"""
+"""Layout plot of a drawn cell"""
 
 import os
 import sys
@@ -10,8 +10,8 @@ GDS = "build/layout/boa_core.gds"
 PNG = "doc/boa_core_layout.png"
 WIDTH = 1200
 
-# Layers drawn, as GDS layer/datatype: well, diffusion, poly, li and metals
-SHOWN = ["64/20", "65/20", "66/20", "67/20", "68/20", "69/20", "70/20"]
+# Layers drawn, as GDS layer/datatype: well, diffusion, poly, li and metals 1 to 4
+SHOWN = ["64/20", "65/20", "66/20", "67/20", "68/20", "69/20", "70/20", "71/20"]
 
 
 def main():
