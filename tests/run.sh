@@ -16,9 +16,10 @@ run_case model make model-test
 run_case generated-inputs sh tests/check_generated.sh
 run_case layout make layout
 run_case buffer-devices make buf-devices
+run_case macro-devices make macro-devices
 
 # every configuration in signoff/, each run whole
-configs="signoff/core.toml signoff/boa_ls.toml signoff/boa_fold.toml signoff/boa_cs.toml signoff/boa_servo.toml signoff/boa_buf.toml signoff/boa_bias.toml signoff/channel.toml"
+configs="signoff/core.toml signoff/boa_ls.toml signoff/boa_fold.toml signoff/boa_cs.toml signoff/boa_servo.toml signoff/boa_buf.toml signoff/boa_bias.toml signoff/channel.toml signoff/macro.toml"
 run_case configuration sh -c "for config in $configs; do signoff validate \$config || exit 1; done"
 for config in $configs; do
     name=$(basename "$config" .toml)
