@@ -41,7 +41,7 @@ module tb_seq_array;
 
   real vin[CHANNELS];
   real vout[CHANNELS];
-  real ain = 0.0;
+  real ain;
   real step_ns;
   integer settle_steps;
 
@@ -66,6 +66,15 @@ module tb_seq_array;
     end
   endgenerate
 
+  mux_model multiplexer (
+      .sel (SEL),
+      .out0(vout[0]),
+      .out1(vout[1]),
+      .out2(vout[2]),
+      .out3(vout[3]),
+      .ain (ain)
+  );
+
   boa_seq dut (
       .CLK   (CLK),
       .RST_N (RST_N),
@@ -88,21 +97,6 @@ module tb_seq_array;
     failures++;
     if (failures <= MAX_REPORTED) $display("tb_seq_array: FAIL at %t: %s", $realtime, message);
   endtask
-
-  // multiplexer: the selected channel's output; AIN holds with no gate on, and shares charge with two
-  always @(SEL or vout[0] or vout[1] or vout[2] or vout[3]) begin
-    real sum;
-    integer count;
-    sum = 0.0;
-    count = 0;
-    for (int index = 0; index < CHANNELS; index++) begin
-      if (SEL[index] === 1'b1) begin
-        sum += vout[index];
-        count++;
-      end
-    end
-    if (count > 0) ain = sum / count;
-  end
 
   // break before make, at every change of SEL
   always @(SEL) begin
