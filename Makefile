@@ -126,3 +126,18 @@ plots: layout
 	$(SIGNOFF) sim $(DATASHEET_CONFIG) gain_curve noise_curve --corner $(DATASHEET_CORNERS) --samples 0 -j $(DATASHEET_CORES) --out $(DATASHEET)/curves
 	python3 doc/plots/plot_gain.py $(DATASHEET)/curves doc/plot_gain.png
 	python3 doc/plots/plot_noise.py $(DATASHEET)/curves doc/plot_noise.png
+
+.PHONY: seq-test flow
+
+# sequencer's reset test and its bench around four channel models, each with no failure
+seq-test:
+	mkdir -p build/rtl
+	for bench in reset array; do \
+		sh rtl/run_bench.sh $$bench > build/rtl/run_$$bench.log 2>&1; status=$$?; \
+		cat build/rtl/run_$$bench.log; \
+		test $$status -eq 0 && grep -qx 'failures = 0' build/rtl/run_$$bench.log || exit 1; \
+	done
+
+# sequencer through the stock OpenROAD flow into build/flow, its figures, and its gate netlist in build/boa_seq.spice
+flow:
+	sh flow/run_flow.sh

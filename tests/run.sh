@@ -13,12 +13,14 @@ run_case tone-windows python3 tests/test_tone_windows.py
 run_case model-scripts python3 tests/test_model_scripts.py
 run_case datasheet-figures python3 tests/test_datasheet_figures.py
 run_case model make model-test
+run_case flow-figures python3 tests/test_flow_figures.py
+run_case sequencer make seq-test
 run_case generated-inputs sh tests/check_generated.sh
 run_case layout make layout
 run_case buffer-devices make buf-devices
 
 # every configuration in signoff/, each run whole
-configs="signoff/core.toml signoff/boa_ls.toml signoff/boa_fold.toml signoff/boa_cs.toml signoff/boa_servo.toml signoff/boa_buf.toml signoff/boa_bias.toml signoff/channel.toml"
+configs="signoff/core.toml signoff/boa_ls.toml signoff/boa_fold.toml signoff/boa_cs.toml signoff/boa_servo.toml signoff/boa_buf.toml signoff/boa_bias.toml signoff/channel.toml signoff/array.toml"
 run_case configuration sh -c "for config in $configs; do signoff validate \$config || exit 1; done"
 for config in $configs; do
     name=$(basename "$config" .toml)
