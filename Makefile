@@ -127,7 +127,7 @@ plots: layout
 	python3 doc/plots/plot_gain.py $(DATASHEET)/curves doc/plot_gain.png
 	python3 doc/plots/plot_noise.py $(DATASHEET)/curves doc/plot_noise.png
 
-.PHONY: seq-test flow
+.PHONY: seq-test flow array-model
 
 # sequencer's reset test and its bench around four channel models, each with no failure
 seq-test:
@@ -141,3 +141,7 @@ seq-test:
 # sequencer through the stock OpenROAD flow into build/flow, its figures, and its gate netlist in build/boa_seq.spice
 flow:
 	sh flow/run_flow.sh
+
+# four channel models and the sequencer on a one-second record of four spike trains, and a 1 kHz record
+array-model:
+	python3 model/run_array.py

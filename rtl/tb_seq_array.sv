@@ -33,8 +33,8 @@ module tb_seq_array;
   localparam integer MAX_REPORTED = 20;
 
   logic CLK = 1'b0;
-  logic RST_N = 1'b0;
-  logic EN = 1'b0;
+  logic RST_N;
+  logic EN;
   logic [3:0] SEL;
   logic [1:0] CH;
   logic SAMPLE;
@@ -157,6 +157,12 @@ module tb_seq_array;
           fail($sformatf("channels %0d and %0d are too close to tell apart", other, CH));
       end
     end
+  end
+
+  // assert reset after time 0, so that its edge reaches the registers
+  initial begin
+    #(1) RST_N = 1'b0;
+    EN = 1'b0;
   end
 
   initial begin

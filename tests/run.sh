@@ -14,6 +14,7 @@ run_case model-scripts python3 tests/test_model_scripts.py
 run_case datasheet-figures python3 tests/test_datasheet_figures.py
 run_case model make model-test
 run_case flow-figures python3 tests/test_flow_figures.py
+run_case array-record python3 tests/test_array_record.py
 run_case sequencer make seq-test
 run_case generated-inputs sh tests/check_generated.sh
 run_case layout make layout
