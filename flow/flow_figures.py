@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of the sequencer's flow: routed DRC and antenna counts, area, cells, and slack at each corner."""
+"""Figures of the sequencer's flow: routed DRC and antenna counts, area, cells, slack at each corner, and the reset test on the routed netlist."""
 
 import argparse
 import json
@@ -90,6 +90,18 @@ def corner_slack(log, corner):
     return slack["max"], slack["min"]
 
 
+def test_failures(log):
+    """Return the failure count that a bench prints as its last line."""
+    lines = log.strip().splitlines()
+    counts = [line for line in lines if line.startswith("failures")]
+    if len(counts) != 1 or not lines or lines[-1] != counts[0]:
+        raise FigureError("the test log does not end with its one failure count")
+    match = re.fullmatch(r"failures = (\d+)", counts[0])
+    if not match:
+        raise FigureError("the failure count is not a count: %r" % counts[0])
+    return int(match.group(1))
+
+
 def figures(work):
     """Return every figure of one flow run as (name, text) pairs."""
     logs = os.path.join(work, "logs", PLATFORM_PATH)
@@ -103,6 +115,9 @@ def figures(work):
     lines = [("violations", "%d" % drc), ("antenna_violations", "%d" % antenna),
              ("area_um2", "%.1f" % size_metric(finish, "finish__design__instance__area__stdcell")),
              ("cells", "%d" % count_metric(finish, "finish__design__instance__count__stdcell"))]
+
+    # reset test on the routed netlist
+    lines.append(("gate_reset_failures", "%d" % test_failures(read_text(os.path.join(work, "gate_reset.log")))))
 
     # slack at each corner
     for corner in CORNERS:

@@ -38,6 +38,20 @@ for corner in slow fast; do
     }
 done
 
+# run the reset test on the routed netlist, with the kit's cell models at unit delay
+echo "run_flow: reset test on the routed netlist"
+verilog=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s tb_seq_reset -o "$work/gate_reset.vvp" \
+    "$verilog/primitives.v" "$verilog/sky130_fd_sc_hd.v" "$results/6_final.v" rtl/tb_seq_reset.sv || {
+    echo "run_flow: the routed netlist does not compile with the reset test"
+    exit 1
+}
+vvp -n "$work/gate_reset.vvp" > "$work/gate_reset.log" 2>&1 || {
+    cat "$work/gate_reset.log"
+    echo "run_flow: the reset test on the routed netlist stopped"
+    exit 1
+}
+
 # write the gate netlist as the kit's standard cells in SPICE
 echo "run_flow: gate netlist into build/boa_seq.spice"
 library=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice

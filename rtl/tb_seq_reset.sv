@@ -10,6 +10,10 @@ module tb_seq_reset;
   localparam integer RELEASE_EDGES = 2;
   localparam integer MAX_REPORTED = 20;
 
+  // RST_N and EN reach the outputs through the input buffers, the synchroniser and the
+  // output buffers, so the routed netlist gets this long to clear them
+  localparam real CLEAR_NS = 20.0;
+
   logic       CLK = 1'b0;
   logic       RST_N;
   logic       EN;
@@ -89,7 +93,7 @@ module tb_seq_reset;
     // assert reset with EN unknown, as at power-up
     $display("tb_seq_reset: reset with EN unknown");
     #(300) RST_N = 1'b0;
-    #(1) expect_outputs("reset asserted", 4'b0000, 2'd0, 1'b0);
+    #(CLEAR_NS) expect_outputs("reset asserted", 4'b0000, 2'd0, 1'b0);
     idle_clocks("reset, EN unknown", 4);
 
     // hold each input low alone
@@ -112,7 +116,7 @@ module tb_seq_reset;
     $display("tb_seq_reset: EN dropped within a slot, then raised");
     @(posedge CLK);
     #(700) EN = 1'b0;
-    #(1) expect_outputs("EN dropped", 4'b0000, 2'd0, 1'b0);
+    #(CLEAR_NS) expect_outputs("EN dropped", 4'b0000, 2'd0, 1'b0);
     idle_clocks("EN low after run", 6);
     #(QUARTER_CLOCK_NS) EN = 1'b1;
     run_clocks("second run", 40 + RELEASE_EDGES);
@@ -121,7 +125,7 @@ module tb_seq_reset;
     $display("tb_seq_reset: reset asserted on a SAMPLE clock, then released");
     wait (SAMPLE === 1'b1);
     #(300) RST_N = 1'b0;
-    #(1) expect_outputs("reset on SAMPLE", 4'b0000, 2'd0, 1'b0);
+    #(CLEAR_NS) expect_outputs("reset on SAMPLE", 4'b0000, 2'd0, 1'b0);
     idle_clocks("reset after run", 3);
     #(QUARTER_CLOCK_NS) RST_N = 1'b1;
     run_clocks("third run", 36 + RELEASE_EDGES);
@@ -130,7 +134,7 @@ module tb_seq_reset;
     $display("tb_seq_reset: EN low for a part of one clock");
     @(posedge CLK);
     #(200) EN = 1'b0;
-    #(1) expect_outputs("EN pulse", 4'b0000, 2'd0, 1'b0);
+    #(CLEAR_NS) expect_outputs("EN pulse", 4'b0000, 2'd0, 1'b0);
     #(300) EN = 1'b1;
     run_clocks("run after EN pulse", 20 + RELEASE_EDGES);
 

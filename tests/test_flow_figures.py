@@ -36,6 +36,12 @@ sta: hold
 worst slack min {hold}
 """
 
+GATE_LOG = """tb_seq_reset: reset with EN unknown
+tb_seq_reset: FAIL at 0.321 us, reset asserted: SEL xxxx CH xx SAMPLE x, expected 0000 00 0
+tb_seq_reset: 382 checks
+failures = {failures}
+"""
+
 LIBRARY = """* two cells, one with a continued card
 .subckt lib__and2_1 A B VGND VNB VPB VPWR X
 X0 VGND A n1 VNB nfet w=1 l=1
@@ -71,7 +77,7 @@ def write(path, text):
 
 
 def make_run(work, first=5, last=0, drc_metric=0, report="", antenna=0, slow=("1597.1182", "0.6633"),
-             fast=("12.5", "-0.0500")):
+             fast=("12.5", "-0.0500"), gate_failures="3"):
     """Write a complete flow folder with the given reports."""
     logs = os.path.join(work, "logs", flow_figures.PLATFORM_PATH)
     reports = os.path.join(work, "reports", flow_figures.PLATFORM_PATH)
@@ -83,6 +89,7 @@ def make_run(work, first=5, last=0, drc_metric=0, report="", antenna=0, slow=("1
         "finish__design__instance__area__stdcell": 599.325, "finish__design__instance__count__stdcell": 59}))
     write(os.path.join(work, "sta_slow.log"), STA_LOG.format(corner="slow", setup=slow[0], hold=slow[1]))
     write(os.path.join(work, "sta_fast.log"), STA_LOG.format(corner="fast", setup=fast[0], hold=fast[1]))
+    write(os.path.join(work, "gate_reset.log"), GATE_LOG.format(failures=gate_failures))
 
 
 def run_main(work):
@@ -98,7 +105,7 @@ def main():
         make_run(work)
         status, lines = run_main(work)
         check("known figures", status == 0 and lines == [
-            "violations = 0", "antenna_violations = 0", "area_um2 = 599.3", "cells = 59",
+            "violations = 0", "antenna_violations = 0", "area_um2 = 599.3", "cells = 59", "gate_reset_failures = 3",
             "setup_slack_slow_ns = 1597.1182", "hold_slack_slow_ns = 0.6633",
             "setup_slack_fast_ns = 12.5000", "hold_slack_fast_ns = -0.0500"])
 
@@ -140,6 +147,15 @@ def main():
     check("repeated setup fails", fails(flow_figures.corner_slack, good + "worst slack max 4.0\n", "slow"))
     check("error in the log fails", fails(flow_figures.corner_slack, "Error: sta.tcl, 4 cannot read\n" + good, "slow"))
 
+    # the routed netlist's reset test
+    check("gate failures known answer", flow_figures.test_failures(GATE_LOG.format(failures=0)) == 0)
+    check("gate failures not last fails", fails(flow_figures.test_failures,
+                                                GATE_LOG.format(failures=0) + "tb_seq_reset: done\n"))
+    check("gate failures twice fails", fails(flow_figures.test_failures,
+                                             "failures = 0\n" + GATE_LOG.format(failures=0)))
+    check("gate failures garbled fails", fails(flow_figures.test_failures, GATE_LOG.format(failures="-1")))
+    check("empty gate log fails", fails(flow_figures.test_failures, ""))
+
     # missing and garbled files: no figure, non-zero exit
     with tempfile.TemporaryDirectory() as work:
         make_run(work)
@@ -156,6 +172,11 @@ def main():
         write(os.path.join(work, "logs", flow_figures.PLATFORM_PATH, "6_report.json"), "{\"finish__design")
         status, lines = run_main(work)
         check("garbled metrics fail with no figure", status != 0 and not lines)
+    with tempfile.TemporaryDirectory() as work:
+        make_run(work)
+        os.remove(os.path.join(work, "gate_reset.log"))
+        status, lines = run_main(work)
+        check("missing gate log fails with no figure", status != 0 and not lines)
     with tempfile.TemporaryDirectory() as work:
         make_run(work, slow=("1597.1182", "n/a"))
         status, lines = run_main(work)
