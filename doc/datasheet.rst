@@ -122,6 +122,12 @@ The runs are:
 * G: ``make offset-range``, ``ac``, ``dc`` and ``thd`` at electrode offsets
   of -12, -8, 8 and 12 mV on 30 samples at ss_1v62_0c.
 * H: ``make servo-linearity``, both servo transconductors alone.
+* I: ``signoff run signoff/macro.toml`` and ``make macro-devices``, the
+  whole channel drawn as one macro and extracted.
+* J: ``signoff run signoff/array.toml``, the four-channel array's sequencer
+  (its reset test, its bench around four channel models and its flow).
+* K: ``make array-model``, four channel models and the sequencer, with the
+  tt parameters of ``model/params_tt.txt``, noiseless.
 
 Specification figures
 ---------------------
@@ -731,14 +737,133 @@ The model's long records (run E, tt parameters from
 Layout
 ------
 
-.. figure:: boa_core_layout.png
-   :width: 90%
+.. figure:: boa_channel_layout.png
+   :width: 100%
 
-   The drawn matched core (``make layout-plot``).
+   The channel drawn as one macro, 428.88 x 218.72 um (``make layout-plot``).
 
-The pair is drawn common-centroid in two ABBA rows with dummies, and the
-mirror bank interdigitated around one centroid with a dummy column on each
-side. ``doc/layout.rst`` gives the floorplan.
+Every leaf is drawn in Magic from the kit's device generators with the
+matching it needs, and the channel is one macro of the seven leaves,
+93,806 um2 (run I). ``doc/layout.rst`` gives each leaf's floorplan, area and
+checks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Result
+     - Source, run
+   * - Macro area
+     - 93,806 um2 (budget 100,000)
+     - layout, I
+   * - Macro DRC
+     - no violation
+     - layout, I
+   * - Macro LVS
+     - open on the buffer's junction diodes, which the kit's extraction
+       cannot make; 309 devices and 7 ports match without them
+     - layout, I
+   * - Macro gain at 1 kHz, whole macro extracted
+     - 53.80 to 53.83 dB
+     - extracted macro, I
+   * - Gain change, whole macro against leaves extracted
+     - at most 0.0008 dB (budget 0.2 dB)
+     - extracted macro and leaves, I and A
+
+Four-channel array: sequencer
+-----------------------------
+
+The sequencer ``boa_seq`` (``rtl/boa_seq.sv``) will multiplex the four
+channels of a four-channel array onto one ADC input. Each channel gets a
+slot of four clocks, channels 0 to 3 in turn. At the 500 kHz clock a slot is
+8 us, so each channel is sampled at 31.25 kS/s. The array itself, its
+multiplexer and its ADC driver are not built yet (``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Use
+   * - CLK
+     - input
+     - 500 kHz clock, rising edge
+   * - RST_N
+     - input
+     - active-low reset, may change at any time
+   * - EN
+     - input
+     - enable, may change at any time
+   * - SEL[3:0]
+     - output
+     - one-hot gate select of the multiplexer, low on each slot's first clock
+   * - CH[1:0]
+     - output
+     - the channel of the present slot
+   * - SAMPLE
+     - output
+     - high on each slot's last clock
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock of the slot
+     - 0
+     - 1
+     - 2
+     - 3
+   * - SEL
+     - 0000
+     - bit CH
+     - bit CH
+     - bit CH
+   * - SAMPLE
+     - 0
+     - 0
+     - 0
+     - 1
+
+While RST_N or EN is low, every output is low. Their release passes two
+flip-flops, so slot 0 starts on the second rising edge after both are high and
+SEL[0] rises one clock later. Every output comes from a flip-flop, so SEL does
+not glitch. Take the ADC's sample while SAMPLE is high, for example on CLK's
+falling edge in that clock, when SEL and CH are steady.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Result
+     - Run
+   * - Reset test failures, RTL and routed netlist
+     - 0 and 0
+     - J
+   * - Failures of the bench around four channel models
+     - 0
+     - J
+   * - DRC and antenna violations after routing
+     - 0 and 0
+     - J
+   * - Worst setup and hold slack, ss 1.60 V -40 C, 5 % derate
+     - 1597.1 ns and 0.66 ns
+     - J
+   * - Worst setup and hold slack, ff 1.95 V -40 C, 5 % derate
+     - 1598.9 ns and 0.16 ns
+     - J
+   * - Standard-cell area
+     - 599 um2 in a 60 x 60 um die, 59 cells with 16 tap cells
+     - J (``make flow``)
+   * - Spike gain of each channel from its samples, one-second record of four
+       seeded spike trains on field potentials
+     - 53.78 dB on each channel
+     - K
+   * - Sampled gain at 1 kHz, 500 uVpp
+     - 53.78 dB on each channel, as the model without the sequencer
+     - K
+
+The kit has no sky130hd Liberty at 0 C or 70 C, so the slack figures use the
+-40 C views at 1.60 and 1.95 V, and both use the flow's one nominal
+extraction.
 
 What was not run
 ----------------

@@ -535,6 +535,18 @@ Drawing the leaves
   cuts the integrator in the schematic and in the layout script alike, and
   its fault entry rebuilds the layout.
 
+Coupling in the channel macro
+-----------------------------
+
+The first draw of the macro gave 0.055 to 0.071 dB more gain at 1 kHz than
+the channel on its extracted leaves (``signoff run signoff/macro.toml``
+against ``signoff sim signoff/channel.toml ac``). Y ran along the channel
+about 6 um below the met4 bus of the servo's X integrator gate, and the
+extraction gave 3.2 fF between them, a feedback path around the second stage
+and the servo. A VSS strip in met4 over the VSS rail, and the gap's VDD line
+doubled in met4, now stand between them. The coupling fell to 0.03 fF and the
+difference to under 0.001 dB at every corner.
+
 Benches
 -------
 

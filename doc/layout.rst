@@ -58,7 +58,8 @@ leaves that ``signoff/channel.toml`` lists with a layout key.
      - ``signoff/boa_buf.toml``
 
 The sizes are those that ``make layout`` prints, 86,800 um2 for the seven
-leaves. The level shifters, the second stage, the servo and the bias take
+leaves. The channel macro ``boa_channel``, at the end of this guide, places
+them in 93,806 um2, within its budget of 100,000 um2. The level shifters, the second stage, the servo and the bias take
 more than their budgets: the level shifters by their dummies, the second
 stage and the bias by their gates alone (9,164 and 9,564 um2), and the
 servo by its 17 MIM units of 30x30 um, which set its size with the devices
@@ -1364,3 +1365,247 @@ The same bench on copies of the configuration whose schematic lacks one
 gate unit, has one more, or lacks one TRIM unit, gave 1.667, 2.000 and 2.200
 at tt. The bench does not judge either servo's transconductance, and runs
 without mismatch samples.
+
+boa_channel layout
+==================
+
+``boa_channel`` is the whole recording channel as one drawn macro. The Magic
+script ``layout/boa_channel.tcl`` places the seven built leaves as subcells
+and wires the nets of the ``boa_channel`` subcircuit in
+``top/boa_channel.spice`` between them with plain segments and vias.
+``make layout`` runs it after the leaves. The top cell labels every net
+between the leaves with its schematic name, so that the extracted macro
+keeps names such as ``x`` and ``y`` for probes.
+
+Floorplan
+---------
+
+.. figure:: boa_channel_layout.png
+   :width: 100%
+
+   The built macro, drawn by ``make layout-plot`` from ``make layout``.
+   Wells, diffusion, poly, li and metals 1 to 4 are shown.
+
+The leaves stand in two rows, and the bias and the fold share a column at
+the right. A channel 3 um high runs between the rows over the input pair,
+and it is higher over the mirror bank.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - Place
+     - Orientation
+   * - ``boa_ls``
+     - lower row, left
+     - mirrored
+   * - ``boa_core``
+     - lower row, input pair on the left
+     - as drawn
+   * - ``boa_cs``
+     - upper row, left
+     - mirrored
+   * - ``boa_servo``
+     - upper row, 4 um right of ``boa_cs``
+     - as drawn
+   * - ``boa_buf``
+     - upper row, right of ``boa_servo``
+     - turned a quarter, deep n-well towards the servo
+   * - ``boa_bias``
+     - right column, top
+     - as drawn
+   * - ``boa_fold``
+     - right column, under the bias
+     - turned a quarter
+
+The level shifters are mirrored so that their outputs face the core's input
+pair, and LSP and LSN cross a gap of 1.5 um. The second stage is mirrored so
+that its X, Y and XREF face the servo's X, XSENSE and XREF across the 4 um
+gap between them. The servo's other lines leave at its right edge, where the
+buffer stands and, past it, the bias. The bias's lines leave at its foot,
+next to the fold and to the right end of the core's buses. The fold is turned
+so that it fits under the bias. The buffer's deep n-well stands 5.4 um from
+the servo's n-well, and its sink faces the bias's IBIAS line.
+
+Wiring
+------
+
+Long runs are met4 over the core, the level shifters, the bias, the fold, the
+buffer and the second stage's PMOS block. Runs that nothing crosses are met3.
+No wire runs in met3 or met4 over the servo or over the MIM units of
+``boa_cs``. The second stage's X track is joined above its MIM units, since
+the kit keeps unrelated met3 1.34 um from a MIM.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Leaves
+     - Layers
+     - Route
+   * - LSP, LSN
+     - ``boa_ls``, ``boa_core``
+     - met2
+     - across the gap to the pair's gate columns
+   * - TAIL
+     - ``boa_core``, ``boa_fold``
+     - met4
+     - along the core from the pair's tail line to the fold's tail line
+   * - OUTA
+     - ``boa_core``, ``boa_fold``
+     - met3
+     - from the mirror's OUTA bus down the core's right end to the fold's diode column
+   * - X
+     - ``boa_core``, ``boa_fold``, ``boa_cs``, ``boa_servo``
+     - met2 to met4
+     - from the right end of the OUTB bus to the fold's cascode drain, and from its left end up the gap to the servo and the second stage
+   * - Y
+     - ``boa_cs``, ``boa_buf``
+     - met4
+     - down the gap and along the channel to the buffer's Y line
+   * - XREF
+     - ``boa_cs``, ``boa_servo``
+     - met2, met3
+     - across the gap
+   * - TRIM
+     - ``boa_cs``, ``boa_servo``
+     - met4
+     - up over the second stage's PMOS block to the servo's top bus
+   * - OUT
+     - ``boa_buf``, ``boa_servo``
+     - met2, met3
+     - from the servo's right edge over the buffer to its OUT line, and up to the top edge
+   * - VREF
+     - ``boa_servo``
+     - met2, met4
+     - from the servo's right edge to the top edge
+   * - IBIAS
+     - ``boa_bias``, ``boa_ls``, ``boa_buf``
+     - met2 to met4
+     - along the core to the level shifters' trunk, which runs on to the bottom edge, and up beside the bias to the buffer's sink gate
+   * - PBT, PCAS
+     - ``boa_bias``, ``boa_fold``
+     - met3, met4
+     - from the bias's foot down to the fold's gate lines
+   * - NCAS
+     - ``boa_bias``, ``boa_core``
+     - met4
+     - to the right end of the mirror's NCAS bus
+   * - PBL
+     - ``boa_bias``, ``boa_servo``, ``boa_cs``
+     - met3, met4
+     - over the buffer to the servo's right edge, and along the channel and up over the second stage's PMOS block to its PBL line
+   * - ISRV, PACT
+     - ``boa_bias``, ``boa_servo``
+     - met3, met4
+     - over the buffer to the servo's right edge
+
+The VSS rail (met1) and the VDD rail (met2) run along the channel. Short met1
+stubs tie VSS to the level shifters, the core's ring, the second stage, the
+servo and the buffer, and the rail meets the bias's ring. Short met2 stubs tie
+VDD to the second stage, the buffer and the bias. A met4 strap takes VDD down
+to the level shifters' VDD line. A line in the gap takes it to the servo, and
+a met2 line beside the bias takes it down to the fold's ring.
+
+A VSS strip in met4 over the VSS rail, and the gap's VDD line doubled in met4,
+stand between Y and the met4 bus of the servo's X integrator gate, which runs
+along the servo's foot (see ``doc/design_notes.rst``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - VDD
+     - met2
+     - rail, left edge
+   * - VSS
+     - met1
+     - rail, left edge
+   * - INP, INN
+     - met3
+     - the level shifters' input lines, left edge
+   * - OUT
+     - met2
+     - the buffer's OUT line, top edge
+   * - VREF
+     - met4
+     - top edge, between the servo and the buffer
+   * - IBIAS
+     - met2
+     - the level shifters' IBIAS trunk, bottom edge
+
+Area
+----
+
+The macro is 428.88 um wide and 218.72 um tall, or 93,806 um2, as
+``make layout`` prints it. This is within the 100,000 um2 budget, and the
+leaves take 86,801 um2 of it.
+
+Sign-off
+--------
+
+Run the checks from the project's root::
+
+    make layout
+    signoff run signoff/macro.toml
+    make macro-devices
+
+``signoff/macro.toml`` lists the macro alone, with the schematics of
+``top/boa_channel.spice`` and of every leaf. Its run ends in SIGNOFF OPEN,
+since LVS finds no partner for the buffer's junction diodes ``dpw`` and
+``ddn``, as in ``boa_buf`` alone. The row ``macro:lvs:boa_channel`` in
+``signoff/pending`` holds that item open. ``make macro-devices`` stands in
+for it. It matches the macro against a copy of its schematic without those
+two lines, and its run of ``tests/macro_devices.toml`` ends in SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC, the kit's KLayout deck and Magic's full rules
+     - no violation
+   * - LVS against the schematic
+     - fails: ``dpw`` and ``ddn`` have no partner
+   * - LVS without ``dpw`` and ``ddn`` (``make macro-devices``)
+     - 309 devices and 7 ports match
+   * - Wiring capacitance (pex)
+     - 9,150 fF
+   * - Gain row (``gain_1k``, 48 to 60 dB)
+     - met at all three corners
+   * - Planted wire left off (``tests/faults/macro_wire_off.patch``)
+     - caught by LVS in ``tests/macro_devices.toml``
+
+The gain row runs ``benches/ac.sp`` on the whole extracted macro. The table
+compares it with the channel run on its extracted leaves, from
+``signoff sim signoff/channel.toml ac --corner tt,ss_1v62_0c,ff_1v98_70c
+--samples 0``, where the buffer is its schematic. The budget for the
+difference is 0.2 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Whole macro
+     - Leaves extracted
+     - Difference
+   * - tt
+     - 53.8134 dB
+     - 53.8136 dB
+     - -0.0003 dB
+   * - ss_1v62_0c
+     - 53.7964 dB
+     - 53.7972 dB
+     - -0.0008 dB
+   * - ff_1v98_70c
+     - 53.8307 dB
+     - 53.8310 dB
+     - -0.0004 dB
+
+The low-pass corner that the bench prints falls by about 2 % in the macro.
+At tt it goes from 14.48 to 14.17 kHz, since Y gains the wire to the buffer.
+The runs are without mismatch samples. Wire resistance is not extracted,
+and neither antenna nor density rules are run. Only the ac bench runs on the
+whole macro.

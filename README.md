@@ -45,9 +45,11 @@ as one macro, `boa_channel`, from those leaves.
 | `top/` | `boa_channel.spice`, which wires the leaves (and `boa_channel_loop`, the same channel with each servo's sense input on its own port for the loop-gain bench) |
 | `benches/` | one ngspice deck a bench, the electrode model, the noise breakdown, sampled noise and windowed THD scripts and the datasheet's curve decks |
 | `model/` | `boa_channel.sv`, the real-number model, its benches and tests, `extract.py` (the model bench) and the long-record scripts |
-| `signoff/` | `channel.toml` (the channel), `core.toml` and one configuration for each other drawn leaf, `macro.toml` (the drawn channel macro), the copy of the locked limits, `pending` and the p-well junction model bridge |
+| `signoff/` | `channel.toml` (the channel), `core.toml` and one configuration for each other drawn leaf, `macro.toml` (the drawn channel macro), `array.toml` (the four-channel array's rows), the copy of the locked limits, `pending` and the p-well junction model bridge |
 | `doc/` | `datasheet.rst`, `design_review.rst`, `port_note.rst`, `design_notes.rst`, `layout.rst`, the plots and their scripts |
-| `tests/` | netlist rules and the scripts' cases, the spike-train generator and its output, the planted faults, and `crossings.toml` and `curves.toml` for the runs outside CI |
+| `rtl/` | the sequencer `boa_seq.sv` of the four-channel array, its reset test, its bench around four channel models and `run_bench.sh` |
+| `flow/` | the sequencer's flow script through the stock OpenROAD flow, its design configuration and SDC, its timing and figures scripts and its netlist writer |
+| `tests/` | netlist rules and the scripts' cases, the spike-train generator and its output, the planted faults, the stand-in configurations `buf_devices.toml` and `macro_devices.toml`, and `crossings.toml` and `curves.toml` for the runs outside CI |
 
 ## Results
 
@@ -88,6 +90,13 @@ stand-ins.
 | Core mirror gain (own row, `core.toml`) | 4.75 to 5.25 | 4.98 to 5.00 | all corners | extracted core alone |
 | Core DRC and LVS (`core.toml`) | clean, match | clean, match | | layout |
 | Core area (reported only) | | 28,039 um2 (248.5 x 112.8 um) | | layout |
+| Leaf rows, DRC and LVS (`boa_ls`, `boa_fold`, `boa_cs`, `boa_servo`, `boa_buf`, `boa_bias` configurations) | own limits, clean, match | every row met, DRC clean, LVS match; the buffer's LVS open on its junction diodes, 68 devices match without them (`make buf-devices`) | all corners | extracted leaf alone |
+| Macro gain at 1 kHz (`macro.toml`) | 48 to 60 dB | 53.80 to 53.83 dB | all corners | extracted macro |
+| Gain change, whole macro against leaves extracted | at most 0.2 dB | 0.0008 dB worst | ss_1v62_0c | extracted macro and leaves |
+| Macro DRC and LVS (`macro.toml`, `make macro-devices`) | clean, match | DRC clean; LVS open on the buffer's junction diodes, 309 devices and 7 ports match without them | | layout |
+| Macro area (reported only) | at most 100,000 um2 (budget) | 93,806 um2 (428.88 x 218.72 um) | | layout |
+| Sequencer reset test, bench around four channel models, routed DRC (`array.toml`) | 0 failures, 0 violations | 0, 0, 0 | | RTL and routed netlist |
+| Sequencer slack with a 5 % derate, setup and hold (`array.toml`) | at least 0 ns | 1597.1 and 0.66 ns (slow), 1598.9 and 0.16 ns (fast) | ss 1.60 V and ff 1.95 V Liberty | routed netlist |
 
 The datasheet adds the recording figures (the electrode offset held over
 30 samples at ss_1v62_0c, the noise with the aliases of an ADC at
@@ -120,9 +129,16 @@ also need matplotlib (`python3 -m pip install matplotlib`).
 - `make layout` builds every drawn leaf and the channel macro from their
   scripts in `layout/` into `build/layout/`, and `make layout-plot` redraws
   the layout pictures in `doc/`.
-- `make buf-devices` matches the drawn buffer against its schematic without
-  its deep n-well junction diodes, which the kit's extraction cannot make
-  (see `signoff/pending`).
+- `make buf-devices` and `make macro-devices` match the drawn buffer and the
+  drawn macro against their schematics without the buffer's deep n-well
+  junction diodes, which the kit's extraction cannot make (see
+  `signoff/pending`).
+- `make seq-test` runs the sequencer's reset test and its bench around four
+  channel models, `make flow` runs the sequencer through the stock OpenROAD
+  flow into `build/flow` and writes its gate netlist as the kit's standard
+  cells in `build/boa_seq.spice`, and `make array-model` runs four channel
+  models and the sequencer on a one-second record of four spike trains and
+  prints each channel's sampled spike gain and 1 kHz gain.
 - `make test` runs `make sim` first, as on a fresh clone, then the netlist
   rules, the scripts' cases and the model's testbench, checks the generated
   spike train, builds the layout and runs `signoff run` whole on every
