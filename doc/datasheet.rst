@@ -389,30 +389,30 @@ ss_1v62_0c:
      - +8 mV
      - +12 mV
    * - Gain at 1 kHz, dB
-     - 53.54 to 53.97
-     - 53.57 to 54.00
-     - 53.48 to 53.92
-     - 53.42 to 53.86
+     - 53.39 to 54.18
+     - 53.42 to 54.21
+     - 53.37 to 54.11
+     - 53.31 to 54.04
    * - Passband departure, dB
-     - at most 0.93
-     - at most 0.91
-     - at most 0.83
+     - at most 1.05
+     - at most 1.03
+     - at most 0.95
      - at most 0.94
    * - Output DC from mid-supply, mV
-     - at most 17.6
-     - at most 17.6
-     - at most 17.6
-     - at most 17.6
+     - at most 18.3
+     - at most 18.3
+     - at most 18.3
+     - at most 18.3
    * - THD at 1 kHz, %
-     - at most 0.26
-     - at most 0.26
-     - at most 0.27
-     - at most 0.27
+     - at most 0.25
+     - at most 0.25
+     - at most 0.25
+     - at most 0.25
    * - High-pass corner, Hz
-     - 33 to 56
-     - 59 to 83
-     - 120 to 148
-     - 130 to 160
+     - 32 to 53
+     - 57 to 81
+     - 112 to 148
+     - 122 to 160
 
 So the channel holds an electrode offset of +-12 mV on every sample with the
 specification's rows met, but on the negative side the high-pass corner

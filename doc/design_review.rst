@@ -190,9 +190,9 @@ its schematic) or from ``signoff sim signoff/channel.toml BENCH
        offset-range`` runs ``ac``, ``dc`` and ``thd`` at -12, -8, 8 and
        12 mV on 30 samples at ss_1v62_0c. The range is stated in the
        datasheet.
-     - At +-12 mV on every sample: gain 53.42 to 53.97 dB, passband at most
-       0.94 dB, OUT within 17.6 mV of mid-supply, THD at most 0.27 %. The
-       high-pass corner falls to 59 to 83 Hz at -8 mV and 33 to 56 Hz at
+     - At +-12 mV on every sample: gain 53.31 to 54.21 dB, passband at most
+       1.05 dB, OUT within 18.3 mV of mid-supply, THD at most 0.25 %. The
+       high-pass corner falls to 57 to 81 Hz at -8 mV and 32 to 53 Hz at
        -12 mV, as the actuator's current falls.
    * - G4
      - The model fitted all its distortion as third harmonic and had no
