@@ -8,7 +8,8 @@ reading of the plan added case S1. The first landed channel was then read
 as netlists and benches and run at extra corners and samples, which gave
 F1 to F4, and the second landed channel under the inputs that a recording
 brings (spikes and tones on field potentials, electrode offsets, an ADC),
-which gave G1 to G5. Unless a row names another command, the figures come from
+which gave G1 to G5. The plan of the four-channel array was read
+before any work on it, which gave P1 to P5. Unless a row names another command, the figures come from
 ``signoff run signoff/channel.toml`` (whole, the corners of
 ``signoff/channel.limits.toml``, six leaves extracted and the buffer as
 its schematic) or from ``signoff sim signoff/channel.toml BENCH
@@ -222,3 +223,42 @@ its schematic) or from ``signoff sim signoff/channel.toml BENCH
        buffer's body on VSS (``tests/faults/buffer_body_on_vss.patch``),
        ``signoff sim ... function --corner ss_1v62_0c`` read 52.43 to
        52.58 dB, with a spread of 0.15 dB.
+   * - P1
+     - One shared bias block would starve each servo's tail and couple the
+       channels through the servo and Y-load lines.
+     - serious
+     - The shared block is to make only PBT, NCAS, PCAS and the IBIAS
+       reference, and each tile keeps its own servo branches and PBL line.
+     - Not built yet: the bias split, the array and its crosstalk and
+       high-pass rows stand in ``signoff/pending``.
+   * - P2
+     - Switching the 2 pF ADC capacitor straight onto a channel's OUT would
+       kick the follower and leave a memory that a settling row cannot see.
+     - serious
+     - One ADC driver after the multiplexer, and the memory judged against
+       a run with the aggressor at VREF.
+     - Not built yet: the multiplexer, the driver and the array's memory and
+       settling rows stand in ``signoff/pending``.
+   * - P3
+     - A +-20 mV electrode offset target is out of reach with a PMOS
+       actuator that only sources current.
+     - serious
+     - The range is stated over mismatch, at least +-8 mV (G3).
+     - ``make offset-range``: every row of the specification holds at
+       +-12 mV on 30 samples at ss_1v62_0c (G3).
+   * - P4
+     - Transistor-level array runs would take hours a corner.
+     - serious
+     - Array transients are to stay within 0.3 ms from the operating point,
+       and long records go to the model.
+     - ``make array-model`` carries the one-second record of four spike
+       trains through the sequencer (53.78 dB on each channel). The
+       transistor-level array is not built yet.
+   * - P5
+     - A missing dead clock between slots is a fault that no analog row
+       catches.
+     - serious
+     - The sequencer's bench around four channel models checks break before
+       make, and its failure count is a row.
+     - Row ``seq_slots`` in ``signoff/array.toml``: 0 failures, and the
+       planted ``tests/faults/seq_no_dead_clock.patch`` gives 32.
