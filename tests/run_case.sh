@@ -7,11 +7,12 @@ run_case() {
     name=$1
     shift
     echo "== $name"
+    started=$(date +%s)
     if "$@"; then
         passed=$((passed + 1))
-        echo "== $name: passed"
+        echo "== $name: passed in $(( $(date +%s) - started )) s"
     else
         failed=$((failed + 1))
-        echo "== $name: FAILED"
+        echo "== $name: FAILED in $(( $(date +%s) - started )) s"
     fi
 }
