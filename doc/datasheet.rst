@@ -855,7 +855,7 @@ falling edge in that clock, when SEL and CH are steady.
      - J (``make flow``)
    * - Spike gain of each channel from its samples, one-second record of four
        seeded spike trains on field potentials
-     - 53.78 dB on each channel
+     - 53.77 dB on each channel
      - K
    * - Sampled gain at 1 kHz, 500 uVpp
      - 53.78 dB on each channel, as the model without the sequencer

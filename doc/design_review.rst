@@ -252,7 +252,7 @@ its schematic) or from ``signoff sim signoff/channel.toml BENCH
      - Array transients are to stay within 0.3 ms from the operating point,
        and long records go to the model.
      - ``make array-model`` carries the one-second record of four spike
-       trains through the sequencer (53.78 dB on each channel). The
+       trains through the sequencer (53.77 dB on each channel). The
        transistor-level array is not built yet.
    * - P5
      - A missing dead clock between slots is a fault that no analog row

@@ -29,29 +29,19 @@ module array_bench;
   integer steps = 0;
   integer samples = 0;
 
-  genvar k;
-  generate
-    for (k = 0; k < CHANNELS; k++) begin : channel
-      boa_channel model (
-          .vin (vin[k]),
-          .vout(vout[k])
-      );
-    end
-  endgenerate
-
-  mux_model multiplexer (
-      .sel (SEL),
-      .out0(vout[0]),
-      .out1(vout[1]),
-      .out2(vout[2]),
-      .out3(vout[3]),
-      .ain (ain)
-  );
-
-  boa_seq sequencer (
+  array_model array (
       .CLK   (CLK),
       .RST_N (RST_N),
       .EN    (EN),
+      .vin0  (vin[0]),
+      .vin1  (vin[1]),
+      .vin2  (vin[2]),
+      .vin3  (vin[3]),
+      .vout0 (vout[0]),
+      .vout1 (vout[1]),
+      .vout2 (vout[2]),
+      .vout3 (vout[3]),
+      .ain   (ain),
       .SEL   (SEL),
       .CH    (CH),
       .SAMPLE(SAMPLE)
@@ -89,8 +79,8 @@ module array_bench;
     if (output_file == 0) $fatal(1, "array_bench: cannot write %s", output_path);
 
     // wait for the models, move half a step off their updates, and start the sequencer with them
-    wait (channel[0].model.ready && channel[1].model.ready && channel[2].model.ready && channel[3].model.ready);
-    #(channel[0].model.step_ns / 2.0);
+    wait (array.ready);
+    #(array.channel0.step_ns / 2.0);
     if (RST_N !== 1'b0) $fatal(1, "array_bench: reset is not asserted before the release");
     RST_N = 1'b1;
     EN = 1'b1;
@@ -98,7 +88,7 @@ module array_bench;
     // play one line of four inputs a step
     while (steps < MAX_STEPS && $fscanf(input_file, "%f %f %f %f", value[0], value[1], value[2], value[3]) == 4) begin
       for (int index = 0; index < CHANNELS; index++) vin[index] = value[index];
-      #(channel[0].model.step_ns);
+      #(array.channel0.step_ns);
       steps++;
     end
 

@@ -34,7 +34,7 @@ TONE_MEASURE_S = 0.1
 TONE_RESIDUAL_LIMIT = 0.05
 
 ROOT = params.ROOT
-SOURCES = ["rtl/boa_seq.sv", "model/boa_channel.sv", "model/mux_model.sv", "model/array_bench.sv"]
+SOURCES = ["rtl/boa_seq.sv", "model/boa_channel.sv", "model/mux_model.sv", "model/array_model.sv", "model/array_bench.sv"]
 
 
 def channel_train(seed, step_s):

@@ -17,7 +17,7 @@ case "$bench" in
         ;;
     array)
         top=tb_seq_array
-        sources="rtl/boa_seq.sv model/boa_channel.sv model/mux_model.sv rtl/tb_seq_array.sv"
+        sources="rtl/boa_seq.sv model/boa_channel.sv model/mux_model.sv model/array_model.sv rtl/tb_seq_array.sv"
         arguments=$(python3 -c "import sys; sys.path.insert(0, 'model'); import params; print(' '.join(params.plusargs(params.parse('model/params_tt.txt'))))") || {
             echo "run_bench: cannot read model/params_tt.txt"
             exit 1

@@ -56,29 +56,19 @@ module tb_seq_array;
   integer checks = 0;
   integer failures = 0;
 
-  genvar k;
-  generate
-    for (k = 0; k < CHANNELS; k++) begin : channel
-      boa_channel model (
-          .vin (vin[k]),
-          .vout(vout[k])
-      );
-    end
-  endgenerate
-
-  mux_model multiplexer (
-      .sel (SEL),
-      .out0(vout[0]),
-      .out1(vout[1]),
-      .out2(vout[2]),
-      .out3(vout[3]),
-      .ain (ain)
-  );
-
-  boa_seq dut (
+  array_model array (
       .CLK   (CLK),
       .RST_N (RST_N),
       .EN    (EN),
+      .vin0  (vin[0]),
+      .vin1  (vin[1]),
+      .vin2  (vin[2]),
+      .vin3  (vin[3]),
+      .vout0 (vout[0]),
+      .vout1 (vout[1]),
+      .vout2 (vout[2]),
+      .vout3 (vout[3]),
+      .ain   (ain),
       .SEL   (SEL),
       .CH    (CH),
       .SAMPLE(SAMPLE)
@@ -173,10 +163,10 @@ module tb_seq_array;
     end
 
     // wait for the models, then move half a step off their updates
-    wait (channel[0].model.ready && channel[1].model.ready && channel[2].model.ready && channel[3].model.ready);
-    step_ns = channel[0].model.step_ns;
-    settle_steps = $rtoi($ceil(SETTLE_TAUS / (2.0 * PI * (channel[0].model.f_y_hz < channel[0].model.f_x_hz ?
-                                                      channel[0].model.f_y_hz : channel[0].model.f_x_hz)) /
+    wait (array.ready);
+    step_ns = array.channel0.step_ns;
+    settle_steps = $rtoi($ceil(SETTLE_TAUS / (2.0 * PI * (array.channel0.f_y_hz < array.channel0.f_x_hz ?
+                                                      array.channel0.f_y_hz : array.channel0.f_x_hz)) /
                                (step_ns * 1.0e-9)));
     if (settle_steps > MAX_SETTLE_STEPS) settle_steps = MAX_SETTLE_STEPS;
     #(step_ns / 2.0);
