@@ -9,7 +9,7 @@ specification's 54 +/- 6 dB), from a 1.62 to 1.98 V supply at 0 to 70 C, on
 mirrors copy 1:5 into node X, and from one common-source stage. Two
 subthreshold gm-C servos hold every DC level and remove the electrode offset
 without an input capacitor or trim. The X servo holds X against a replica of
-the second stage's input diode and sets the high-pass corner near 120 Hz, so
+the second stage's input diode and sets the high-pass corner near 115 Hz, so
 field potentials reach OUT 17 to 18 dB down. The Y servo holds OUT at VREF.
 A MIM capacitor at Y sets the low-pass corner near 14 kHz, which limits the
 noise that an ADC at 31.25 kS/s folds into band.

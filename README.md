@@ -7,7 +7,7 @@ drives a 2 pF ADC sampling capacitor with 54 dB of nominal midband gain
 comes from ratioed cascode current mirrors (1:5) and one common-source
 stage. Two subthreshold gm-C servos hold every DC level, so the channel
 needs no input capacitor and no trim. The X servo holds the high-impedance
-node X and sets the high-pass corner near 120 Hz, and the Y servo holds OUT
+node X and sets the high-pass corner near 115 Hz, and the Y servo holds OUT
 at VREF. Two MIM units at Y set the low-pass corner near 14 kHz. Every
 leaf is drawn in Magic, and the channel's benches run on the extracted
 leaves, all but the buffer, whose deep n-well junctions the kit's
