@@ -26,7 +26,7 @@ clean:
 # drawn cells from their Magic scripts, into build/layout
 # The leaves come first, since the channel macro reads their cells.
 MAGIC := magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := $(foreach cell,boa_core boa_ls boa_fold boa_cs boa_servo boa_buf boa_bias boa_channel,$(if $(wildcard layout/$(cell).tcl),$(cell)))
+DRAWN := $(foreach cell,boa_core boa_ls boa_fold boa_cs boa_servo boa_buf boa_bias boa_mux boa_drv boa_channel,$(if $(wildcard layout/$(cell).tcl),$(cell)))
 
 layout:
 	rm -rf build/layout
