@@ -53,6 +53,10 @@ xkickbuf0 KSELA0 0 0 VDD VDD KSEL0 sky130_fd_sc_hd__buf_2
 xkickbuf1 KSELA1 0 0 VDD VDD KSEL1 sky130_fd_sc_hd__buf_2
 xkick VDD 0 KOUT0 KOUT1 KOUT2 KOUT3 KSEL0 KSEL1 0 0 KAIN boa_mux
 
+* tighter tolerances, since each resistance comes from a 1 mV difference
+* and the kick from a few mV on levels near 1 V
+.options reltol=1e-5 vntol=1e-8
+
 .control
 set num_threads=1
 save v(vdd) v(out0) v(out1) v(out2) v(out3) v(ain) i(vdelta) v(kout0) v(kain)
