@@ -38,8 +38,8 @@ extracted in every bench.
 
 | Folder | Contents |
 |---|---|
-| `blocks/` | the seven leaf cells, one hand-written subcircuit a file |
-| `layout/` | one Magic script a drawn cell (`boa_core.tcl` and the six other leaves, `boa_channel.tcl` for the macro), their shared paint helpers in `paint.tcl`, and `plot_core.py`, which draws the pictures |
+| `blocks/` | the seven leaf cells of the channel and the array's multiplexer `boa_mux` and ADC driver `boa_drv`, one hand-written subcircuit a file |
+| `layout/` | one Magic script a drawn cell (`boa_core.tcl`, the six other leaves of the channel, `boa_mux.tcl` and `boa_drv.tcl`, and `boa_channel.tcl` for the macro), their shared paint helpers in `paint.tcl`, and `plot_core.py`, which draws the pictures |
 | `top/` | `boa_channel.spice`, which wires the leaves (and `boa_channel_loop`, the same channel with each servo's sense input on its own port for the loop-gain bench) |
 | `benches/` | one ngspice deck a bench, the electrode model, the noise breakdown, sampled noise and windowed THD scripts and the datasheet's curve decks |
 | `model/` | `boa_channel.sv`, the real-number model, its benches and tests, `extract.py` (the model bench) and the long-record scripts |
