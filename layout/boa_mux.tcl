@@ -11,8 +11,9 @@
 #      0  +----------------------------------------------+
 #
 # In each column the two switches stand one above the other with their
-# stripes aligned, left stripe OUT and right stripe AIN, and the inverter
-# stands beside them in the same way. The N devices face their gates up and
+# stripes aligned, left stripe OUT and right stripe AIN, and the inverter's
+# two devices stand beside them in the same way, sources left and drains
+# right. The N devices face their gates up and
 # the P devices down, so every gate meets the channel between the rows:
 # SEL joins the N switch to the inverter in met1, and SELB joins the
 # inverter's drains to the P switch in met2. Each column's OUT and SEL run
