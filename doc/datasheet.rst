@@ -128,6 +128,8 @@ The runs are:
   (its reset test, its bench around four channel models and its flow).
 * K: ``make array-model``, four channel models and the sequencer, with the
   tt parameters of ``model/params_tt.txt``, noiseless.
+* L: ``signoff run signoff/boa_mux.toml`` and ``signoff run
+  signoff/boa_drv.toml``, the array's multiplexer and ADC driver alone.
 
 Specification figures
 ---------------------
@@ -776,8 +778,8 @@ Four-channel array: sequencer
 The sequencer ``boa_seq`` (``rtl/boa_seq.sv``) will multiplex the four
 channels of a four-channel array onto one ADC input. Each channel gets a
 slot of four clocks, channels 0 to 3 in turn. At the 500 kHz clock a slot is
-8 us, so each channel is sampled at 31.25 kS/s. The array itself, its
-multiplexer and its ADC driver are not built yet (``signoff/pending``).
+8 us, so each channel is sampled at 31.25 kS/s. The array itself is not
+built yet (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -864,6 +866,58 @@ falling edge in that clock, when SEL and CH are steady.
 The kit has no sky130hd Liberty at 0 C or 70 C, so the slack figures use the
 -40 C views at 1.60 and 1.95 V, and both use the flow's one nominal
 extraction.
+
+Four-channel array: multiplexer and ADC driver
+----------------------------------------------
+
+The multiplexer ``boa_mux`` and the ADC driver ``boa_drv`` are drawn and
+signed off alone (run L: ``signoff run signoff/boa_mux.toml`` and
+``signoff run signoff/boa_drv.toml``, extracted, at the three corners). The
+array itself is not yet built or run (``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_1v62_0c
+     - tt
+     - ff_1v98_70c
+   * - Multiplexer on-resistance over 0.5 to 1.15 V at 1.62 V, scaled to the supply
+     - 1.18 to 78.4 kOhm
+     - 0.76 to 4.57 kOhm
+     - 0.59 to 1.07 kOhm
+   * - Kick on the selected channel's OUT after a 0.6 V step, multiplexer and driver, channel modelled as 67 kOhm and 0.75 pF
+     - 40.9 mV
+     - 43.9 mV
+     - 46.2 mV
+   * - Driver supply current, its own bias branch included
+     - 4.43 uA
+     - 4.45 uA
+     - 4.46 uA
+   * - Driver settling error 6 us after a select (limit 0.5 mV)
+     - below the simulator's tolerance
+     - below the simulator's tolerance
+     - below the simulator's tolerance
+   * - Time to within 0.5 mV after a 0.6 V step, worse direction
+     - 2.15 us
+     - 2.02 us
+     - 1.99 us
+   * - Driver phase margin, 2 pF / no load, worst level
+     - 84.8 / 76.2 deg
+     - 84.6 / 74.8 deg
+     - 84.5 / 73.6 deg
+   * - Driver offset over the range, systematic
+     - +0.57 to -0.96 mV
+     - +0.17 to -1.19 mV
+     - -0.18 to -1.45 mV
+   * - Driver offset sigma, 30 samples at tt
+     - not run
+     - 2.2 mV
+     - not run
+   * - Area (``make layout``)
+     - multiplexer 244 um2, driver 2,080 um2
+     -
+     -
 
 What was not run
 ----------------

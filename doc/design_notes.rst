@@ -547,6 +547,55 @@ and the servo. A VSS strip in met4 over the VSS rail, and the gap's VDD line
 doubled in met4, now stand between them. The coupling fell to 0.03 fF and the
 difference to under 0.001 dB at every corner.
 
+Multiplexer on-resistance at the slow corner
+--------------------------------------------
+
+At 1.62 V, ss and 0 C, neither device of a transmission gate is strongly on
+near 0.87 V. The NMOS carries its body effect and the PMOS has its well on
+VDD, so both sit near threshold. A draft of ``benches/mux_resistance.sp``,
+run by ``signoff sim`` at ss_1v62_0c on a draft schematic with W1 L0.15
+devices, gave 253 kOhm there against 2.7 kOhm at 0.5 V. W2 NMOS and W6 PMOS
+devices give 78 kOhm (``signoff run signoff/boa_mux.toml``), which AIN's
+0.1 pF makes an 8 ns time constant. Wider devices would lower the peak
+further but add charge at each OUT, and the settling needs no lower value.
+
+Kick of the driver's input on a channel's OUT
+---------------------------------------------
+
+With lvt W10 L1 pair units, ``drv_settling`` on the drawn driver
+(``signoff run signoff/boa_drv.toml``) showed a kick of 54 to 63 mV on the
+newly selected channel's OUT after a 0.6 V step. About two thirds of it was
+the driver's gate charge. The pair's units went to L0.5, which halves their
+gate area. The kick fell to 41 to 46 mV, and the settling times and margins
+moved by under 2 %. Whether the channel's follower recovers from it within a
+slot is for the array's memory row, which is not built yet.
+
+Settling bench timing
+---------------------
+
+The first draft of the settling bench took a held level after its select had
+already fallen, while AIN floated in the dead clock, and read 12 mV of error
+on a step that had settled. Each held level is now taken 0.1 us before its
+select falls.
+
+Simulator tolerance in the multiplexer and driver benches
+---------------------------------------------------------
+
+At ngspice's default relative tolerance of 1e-3, the settling errors read
+0.1 to 1 uV of numerical noise, and the release kick in ``mux_resistance``
+moved from 0.86 to 1.73 mV at ss_1v62_0c with the tolerance. Both benches
+now run at reltol 1e-5 and vntol 1e-8. At ss_1v62_0c and ff_1v98_70c, a run
+of the multiplexer bench at 1e-6 moved its kicks by under 1 %.
+
+Driver layout: tap strips and the MIM's via
+--------------------------------------------
+
+The first drawn driver failed LVS because its two n-tap strips met only
+through the n-well, and its three substrate strips only through the
+substrate. Each set is now joined in met1. It also failed DRC rule capm.8,
+since the via that drops the MIM's bottom plate to VSS stood under the
+capacitor's top plate. It now stands beside it.
+
 Benches
 -------
 

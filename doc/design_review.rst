@@ -237,8 +237,11 @@ its schematic) or from ``signoff sim signoff/channel.toml BENCH
      - serious
      - One ADC driver after the multiplexer, and the memory judged against
        a run with the aggressor at VREF.
-     - Not built yet: the multiplexer, the driver and the array's memory and
-       settling rows stand in ``signoff/pending``.
+     - ``signoff run signoff/boa_drv.toml``: the driver, fed through the
+       drawn multiplexer, settles 2 pF to within 0.5 mV in 2.15 us at worst
+       on 4.45 uA. ``signoff run signoff/boa_mux.toml``: on-resistance at
+       most 78.4 kOhm. The array's memory and settling rows are not built
+       yet and stand in ``signoff/pending``.
    * - P3
      - A +-20 mV electrode offset target is out of reach with a PMOS
        actuator that only sources current.

@@ -51,6 +51,16 @@ leaves that ``signoff/channel.toml`` lists with a layout key.
      - 12,768
      - 10,000
      - ``signoff/boa_bias.toml``
+   * - ``boa_mux``
+     - 19.40 x 12.60
+     - 244
+     - none
+     - ``signoff/boa_mux.toml``
+   * - ``boa_drv``
+     - 44.36 x 46.90
+     - 2,080
+     - none
+     - ``signoff/boa_drv.toml``
    * - ``boa_buf``
      - 92.86 x 24.88
      - 2,310
@@ -59,7 +69,9 @@ leaves that ``signoff/channel.toml`` lists with a layout key.
 
 The sizes are those that ``make layout`` prints, 86,800 um2 for the seven
 leaves. The channel macro ``boa_channel``, at the end of this guide, places
-them in 93,806 um2, within its budget of 100,000 um2. The level shifters, the second stage, the servo and the bias take
+them in 93,806 um2, within its budget of 100,000 um2. The multiplexer and
+the ADC driver belong to the four-channel array, outside the channel
+macro. The level shifters, the second stage, the servo and the bias take
 more than their budgets: the level shifters by their dummies, the second
 stage and the bias by their gates alone (9,164 and 9,564 um2), and the
 servo by its 17 MIM units of 30x30 um, which set its size with the devices
@@ -1365,6 +1377,288 @@ The same bench on copies of the configuration whose schematic lacks one
 gate unit, has one more, or lacks one TRIM unit, gave 1.667, 2.000 and 2.200
 at tt. The bench does not judge either servo's transconductance, and runs
 without mismatch samples.
+
+boa_mux layout
+==============
+
+``boa_mux`` holds the four transmission gates of ``blocks/boa_mux.spice``,
+which connect the channel outputs OUT0 to OUT3 to the ADC driver's input
+AIN, and the four inverters that make each gate's PMOS select. The Magic
+script ``layout/boa_mux.tcl`` draws it from the kit's device generators, one
+generated device for each device of the schematic.
+
+Floorplan
+---------
+
+The cell has one column for each channel, 4.5 um wide. The NMOS devices
+stand in a row at the bottom and the PMOS devices in one n-well above them.
+
+In each column the N switch (W2 L0.15) stands under the P switch (W6 L0.15)
+with their stripes aligned, the left stripe on OUT and the right stripe on
+AIN. The inverter's two devices stand beside the switches in the same way,
+sources on the left and drains on the right. The N devices face their gate
+contacts up and the P devices down, so every gate meets the channel between
+the rows. There a met1 line joins the N switch's gate to the inverter's
+gates (SEL), and a met2 line joins the inverter's drains to the P switch's
+gate (SELB). Two met2 lines, one through each row, join the AIN stripes of
+all four columns and meet at the right edge. Each column's OUT and SEL run
+down in met3 to the bottom edge.
+
+A substrate strip (VSS) runs along the bottom edge and an n-tap strip (VDD)
+along the top, and the inverters' sources run to them in met1. Every
+diffusion lies within 7 um of its strip, well inside the 15 um latch-up
+distance. The switches need no matching.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - VDD
+     - met1
+     - n-tap strip along the top edge
+   * - VSS
+     - met1
+     - substrate strip along the bottom edge
+   * - OUT0 to OUT3
+     - met3
+     - each column's OUT lane, at the bottom edge
+   * - SEL0 to SEL3
+     - met3
+     - each column's SEL lane, at the bottom edge
+   * - AIN
+     - met2
+     - join of the two AIN lines, at the right edge
+
+Area
+----
+
+The cell is 19.40 um wide and 12.60 um tall, 244 um2 as ``make layout``
+prints it.
+
+Sign-off
+--------
+
+Run ``signoff run signoff/boa_mux.toml`` after ``make layout``. It ends in
+SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC, the kit's KLayout deck and Magic's full rules
+     - no violation
+   * - LVS, Magic's extraction against ``blocks/boa_mux.spice``
+     - 16 devices and 11 ports match
+   * - Wiring capacitance (pex)
+     - 48 fF
+   * - On-resistance row (``mux_on_resistance``, at most 250 kOhm)
+     - met at all three corners, worst 78.4 kOhm at ss_1v62_0c
+
+``benches/mux_resistance.sp`` drives each select from a kit buffer
+(``sky130_fd_sc_hd__buf_2``) at transistor level. It holds every channel
+side at a swept level through 1 kOhm, with AIN 1 mV above it. For each gate
+in turn it sweeps the level over 0.5 to 1.15 V at 1.62 V, scaled to the
+corner's supply, in 27 steps, and takes the resistance from the pin voltages
+and the current. It prints ``ron_kohm``, each gate's largest value, which the
+row judges, and ``ron_min_kohm``, the smallest. The limit keeps AIN's time
+constant (under 0.1 pF) at 25 ns, a thirtieth of the slot's settling time.
+A second multiplexer in the same deck shows the kick on a channel's OUT.
+Each OUT is a source through 67 kOhm with its own 0.75 pF. Channel 1 holds
+AIN 0.6 V below channel 0, then channel 0 is selected after 2 us with no
+select, and released 2 us later. The bench prints ``kick_select_mv`` and
+``kick_release_mv``. It runs at a relative tolerance of 1e-5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest on-resistance
+     - Smallest on-resistance
+     - Kick on select
+     - Kick on release
+   * - tt
+     - 4.57 kOhm
+     - 0.76 kOhm
+     - 25.6 mV
+     - 1.79 mV
+   * - ss_1v62_0c
+     - 78.4 kOhm
+     - 1.18 kOhm
+     - 24.9 mV
+     - 1.73 mV
+   * - ff_1v98_70c
+     - 1.07 kOhm
+     - 0.59 kOhm
+     - 26.2 mV
+     - 2.01 mV
+
+The figures come from ``signoff run signoff/boa_mux.toml``. All four gates
+give the same figures. At ss_1v62_0c the on-resistance peaks near 0.87 V,
+where the NMOS with its body effect and the PMOS with its well on VDD both
+sit near threshold. The kick on select is AIN's charge shared with the
+channel's 0.75 pF. The bench runs without mismatch samples.
+
+boa_drv layout
+==============
+
+``boa_drv`` is the ADC driver of the four-channel array, the unity-gain
+follower of ``blocks/boa_drv.spice`` between the multiplexer's AIN and the
+ADC's 2 pF. An lvt NMOS pair folds into PMOS sources on PBT and PMOS
+cascodes on PCAS, a simple NMOS mirror closes the fold at ADC, and a 1 pF
+MIM at ADC sets the dominant pole with or without the load. The Magic script
+``layout/boa_drv.tcl`` draws it from the kit's device generators, one
+generated device for each device of the schematic, with dummies and taps
+added.
+
+Floorplan
+---------
+
+The PMOS rows stand in one n-well at the top and the NMOS rows below them.
+The MIM lies over the NMOS rows with its bottom plate on VSS.
+
+The n-well holds two fold rows of W8 L4 units, 5.3 um apart, with the two
+cascodes at their right end, each four W5 L1 fingers. The upper row faces
+its gates down and the lower row up, so both rows' PBT gate lines and the
+cascodes' PCAS lines meet between the rows. The tail row (three W16 L2 units
+and their diode) stands on the left of the NMOS part, and the pair row (four
+lvt W10 L0.5 units between two dummies) on the right. Two rows of W2 L6
+mirror units stand below them. Met3 columns join the rows' lines, and the
+MIM's top plate leaves in met4 and drops onto the ADC column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Units, left to right
+   * - upper fold row
+     - D A B B A D, then cascode A
+   * - lower fold row
+     - S B A A B D, then cascode B
+   * - tail row
+     - T N T T
+   * - pair row
+     - D A B B A D
+   * - upper mirror row
+     - D d o D
+   * - lower mirror row
+     - D o d D
+
+A and B are the two sides, S the bias source, T a tail unit, N the tail's
+diode, d a mirror diode unit, o a mirror output unit and D a dummy. The fold
+rows and the mirror rows each place two units of each side in mirrored
+order over two rows, so each side's centroid is the middle of its group. The
+pair is ABBA in one row, and all its units face the same way.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - VDD
+     - met1
+     - upper n-tap strip
+   * - VSS
+     - met1
+     - bottom substrate strip
+   * - AIN
+     - met2
+     - AIN gate line, at the left edge
+   * - ADC
+     - met3
+     - ADC column, at the right edge
+   * - PBT
+     - met1
+     - join of the fold rows' gate lines, between the rows
+   * - PCAS
+     - met1
+     - join of the cascodes' gate lines, between the rows
+
+Area
+----
+
+The cell is 44.36 um wide and 46.90 um tall, 2,080 um2 as ``make layout``
+prints it.
+
+Sign-off
+--------
+
+Run ``signoff run signoff/boa_drv.toml`` after ``make layout``. It ends in
+SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC, the kit's KLayout deck and Magic's full rules
+     - no violation
+   * - LVS, Magic's extraction against ``blocks/boa_drv.spice``
+     - 24 devices and 6 ports match, after the 9 dummies are dropped and each cascode's four fingers are merged
+   * - Wiring capacitance (pex)
+     - 292 fF
+   * - Settling row (``drv_settling_error``, at most 0.5 mV)
+     - met at all three corners
+
+``benches/drv_settling.sp`` feeds the driver from four channel outputs
+through ``boa_mux``. Each OUT is a source through 67 kOhm, about its
+follower's 1/gm at 0.5 uA, with its own 0.75 pF, at mid-supply plus or minus
+0.3 V or 62.5 mV. Kit buffers at transistor level drive the selects from
+1 ns input edges. Each slot is 2 us with no select, as the sequencer's first
+clock, then one select held for 80 us, ten slots of the array. The order
+0 1 0 2 3 2 makes steps of 0.6 V up and down, 0.24 V up and 125 mV up and
+down. The bench prints the settling error 6 us after each select against the
+level 0.1 us before that select falls (the row), the time to within 0.5 mV,
+the supply current, the offset, the kick on the selected channel's OUT, and
+the phase margin with the 2 pF and with no load, from the closed loop as
+T = H / (1 - H), H = ADC / AIN.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Error at 6 us
+     - To 0.5 mV, 0.6 V up / down
+     - To 0.5 mV, 125 mV up / down
+     - Supply
+     - Margin, 2 pF / no load
+     - Offset, low to high level
+     - Kick on OUT
+   * - tt
+     - 0
+     - 1.75 / 2.02 us
+     - 0.85 / 0.90 us
+     - 4.45 uA
+     - 84.6 / 74.8 deg
+     - +0.17 to -1.19 mV
+     - 43.9 mV
+   * - ss_1v62_0c
+     - 0
+     - 1.81 / 2.15 us
+     - 0.86 / 0.90 us
+     - 4.43 uA
+     - 84.8 / 76.2 deg
+     - +0.57 to -0.96 mV
+     - 40.9 mV
+   * - ff_1v98_70c
+     - 0
+     - 1.71 / 1.99 us
+     - 0.84 / 0.96 us
+     - 4.46 uA
+     - 84.5 / 73.6 deg
+     - -0.18 to -1.45 mV
+     - 46.2 mV
+
+The figures come from ``signoff run signoff/boa_drv.toml``. The error 6 us
+after each select prints as 0, below the simulator's tolerance, since ADC is
+within 0.5 mV by 2.2 us at worst. Over 30 mismatch samples at tt
+(``signoff sim signoff/boa_drv.toml drv_settling --corner tt --samples
+30``) the offset has a sigma of 2.2 mV and spans -4.5 to +6.5 mV, and every
+sample holds the row. The offset is common to all channels and is stated,
+not judged.
 
 boa_channel layout
 ==================

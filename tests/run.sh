@@ -22,7 +22,7 @@ run_case buffer-devices make buf-devices
 run_case macro-devices make macro-devices
 
 # every configuration in signoff/, each run whole
-configs="signoff/core.toml signoff/boa_ls.toml signoff/boa_fold.toml signoff/boa_cs.toml signoff/boa_servo.toml signoff/boa_buf.toml signoff/boa_bias.toml signoff/channel.toml signoff/macro.toml signoff/array.toml"
+configs="signoff/core.toml signoff/boa_ls.toml signoff/boa_fold.toml signoff/boa_cs.toml signoff/boa_servo.toml signoff/boa_buf.toml signoff/boa_bias.toml signoff/boa_mux.toml signoff/boa_drv.toml signoff/channel.toml signoff/macro.toml signoff/array.toml"
 run_case configuration sh -c "for config in $configs; do signoff validate \$config || exit 1; done"
 for config in $configs; do
     name=$(basename "$config" .toml)

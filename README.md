@@ -95,6 +95,8 @@ stand-ins.
 | Gain change, whole macro against leaves extracted | at most 0.2 dB | 0.0008 dB worst | ss_1v62_0c | extracted macro and leaves |
 | Macro DRC and LVS (`macro.toml`, `make macro-devices`) | clean, match | DRC clean; LVS open on the buffer's junction diodes, 309 devices and 7 ports match without them | | layout |
 | Macro area (reported only) | at most 100,000 um2 (budget) | 93,806 um2 (428.88 x 218.72 um) | | layout |
+| Multiplexer on-resistance over 0.5 to 1.15 V (own row, `boa_mux.toml`) | at most 250 kOhm | 78.4 kOhm worst | ss_1v62_0c | extracted multiplexer |
+| ADC driver settling error 6 us after a select into 2 pF (own row, `boa_drv.toml`) | at most 0.5 mV | below tolerance; within 0.5 mV by 2.15 us | all corners | extracted driver and multiplexer |
 | Sequencer reset test, bench around four channel models, routed DRC (`array.toml`) | 0 failures, 0 violations | 0, 0, 0 | | RTL and routed netlist |
 | Sequencer slack with a 5 % derate, setup and hold (`array.toml`) | at least 0 ns | 1597.1 and 0.66 ns (slow), 1598.9 and 0.16 ns (fast) | ss 1.60 V and ff 1.95 V Liberty | routed netlist |
 
