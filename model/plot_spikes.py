@@ -16,7 +16,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BUILD = os.path.join(ROOT, "build", "model")
 OUTPUT = os.path.join(ROOT, "doc", "plot_spikes.png")
 STEP_S = 1e-6
-# 200 ms into the train, after the lead-in
+# 200 ms into the train, after the run-in
 START_S = spike_source.LEAD_S + 0.2
 LENGTH_S = 0.06
 DECIMATE = 4

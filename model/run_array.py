@@ -46,7 +46,7 @@ def channel_train(seed, step_s):
 
 
 def spike_record(step_s):
-    """Return the four inputs, the lead-in in samples, and each channel's spikes and count."""
+    """Return the four inputs, the run-in in samples, and each channel's spikes and count."""
     lead = int(round(spike_source.LEAD_S / step_s))
     inputs = []
     trains = []
@@ -209,7 +209,7 @@ def main():
 
     # report
     print("run_array: each channel sampled once a %.0f us frame; spike gain in %.0f Hz to %.1f kHz after a %.0f ms "
-          "lead-in, 1 kHz gain fitted over %.0f to %.0f ms" % (FRAME_NS / 1e3, run_spikes.BAND_HZ[0],
+          "run-in, 1 kHz gain fitted over %.0f to %.0f ms" % (FRAME_NS / 1e3, run_spikes.BAND_HZ[0],
                                                               run_spikes.BAND_HZ[1] / 1e3, spike_source.LEAD_S * 1e3,
                                                               TONE_SETTLE_S * 1e3,
                                                               (TONE_SETTLE_S + TONE_MEASURE_S) * 1e3))

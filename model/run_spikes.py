@@ -104,7 +104,7 @@ def main():
         if process.wait() != 0:
             sys.exit("run_spikes: the %s run failed" % name)
 
-    # take the train, after the lead-in in which the servo takes up the electrode offset
+    # take the train, after the run-in in which the servo takes up the electrode offset
     lead = int(round(spike_source.LEAD_S / step_s))
     spikes = read_samples(spikes_only)
     out_noisy = read_samples(noisy)[lead:]
@@ -128,7 +128,7 @@ def main():
     band_snr = peak / band_rms(noise, step_s, *BAND_HZ)
 
     # report
-    print("run_spikes: %.0f ms of train on %.1f mVpp at %.0f Hz and %.1f mV offset, after a %.0f ms lead-in; "
+    print("run_spikes: %.0f ms of train on %.1f mVpp at %.0f Hz and %.1f mV offset, after a %.0f ms run-in; "
           "OUT %.3f to %.3f V" % (spike_source.STOP_S * 1e3, spike_source.FIELD_VPP * 1e3, spike_source.FIELD_HZ,
                                   spike_source.OFFSET_V * 1e3, spike_source.LEAD_S * 1e3, min(out_clean),
                                   max(out_clean)))

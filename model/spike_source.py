@@ -14,7 +14,7 @@ OFFSET_V = 5e-3
 FIELD_VPP = 1e-3
 FIELD_HZ = 20.0
 
-# the train, timed from the end of the lead-in
+# the train, timed from the end of the run-in
 START_S = 10e-3
 STOP_S = 1.0
 RATE_HZ = 120.0
@@ -50,7 +50,7 @@ def waveform(times, peaks, step_s):
 
 
 def background(count, step_s):
-    """Return the electrode offset and the field potential, from the start of the lead-in."""
+    """Return the electrode offset and the field potential, from the start of the run-in."""
     amplitude = FIELD_VPP / 2
     return [OFFSET_V + amplitude * math.sin(2 * math.pi * FIELD_HZ * k * step_s) for k in range(count)]
 
@@ -64,7 +64,7 @@ def train(step_s):
 
 
 def recording(step_s):
-    """Return the whole input: the lead-in, then the spikes on the background."""
+    """Return the whole input: the run-in, then the spikes on the background."""
     spikes, times = train(step_s)
     lead = int(round(LEAD_S / step_s))
     ground = background(lead + len(spikes), step_s)
@@ -79,7 +79,7 @@ def generate(path, step_s, spikes_path=None):
     if spikes_path:
         with open(spikes_path, "w") as handle:
             handle.write("".join("%.9e\n" % v for v in spikes))
-    print("spike_source: %d spikes from %.0f to %.0f ms after a %.0f ms lead-in, on %.1f mVpp at %.0f Hz "
+    print("spike_source: %d spikes from %.0f to %.0f ms after a %.0f ms run-in, on %.1f mVpp at %.0f Hz "
           "and %.1f mV offset, %d samples at %.0f ns" % (
               len(times), START_S * 1e3, STOP_S * 1e3, LEAD_S * 1e3, FIELD_VPP * 1e3, FIELD_HZ, OFFSET_V * 1e3,
               len(samples), step_s * 1e9))

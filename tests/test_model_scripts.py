@@ -271,7 +271,7 @@ def main():
     check("reaches the bottom", not run_spikes.inside_swing([-0.895, 0.0, 0.3], -0.9, 0.65, 0.01))
     check("empty record fails", stops(run_spikes.inside_swing, [], -0.9, 0.65, 0.01))
 
-    # the recording: offset and field potential alone in the lead-in, then the spikes on them
+    # the recording: offset and field potential alone in the run-in, then the spikes on them
     coarse = 1e-5
     whole, alone, times = spike_source.recording(coarse)
     lead = int(round(spike_source.LEAD_S / coarse))
