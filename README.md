@@ -164,4 +164,17 @@ take minutes each.
 
 `.ci/run` installs the packages that the tests use, runs `make test` with an
 empty HOME, prints `signoff/pending` and ends with a line `N passed, N
-failed`. A whole run on a clean clone took 268 s on 8 cores here.
+failed`. A whole run on a clean clone took 754 s on 8 cores here, with
+another job of three simulations running beside it. The test runner prints
+each case's time. The configurations took these times in that run:
+
+| Configuration | Time (s) |
+|---|---|
+| `core.toml` | 18 |
+| `boa_ls.toml`, `boa_fold.toml`, `boa_cs.toml`, `boa_buf.toml`, `boa_bias.toml`, `boa_mux.toml` | 4 to 5 each |
+| `boa_servo.toml` | 10 |
+| `boa_drv.toml` | 16 |
+| `channel.toml` | 428 |
+| `macro.toml` | 24 |
+| `array.toml` (with the sequencer's flow) | 66 |
+| `make buf-devices` and `make macro-devices` (stand-ins) | 13 and 56 |
