@@ -21,7 +21,7 @@ spikes:
 clean:
 	rm -rf build
 
-.PHONY: layout layout-plot buf-devices macro-devices
+.PHONY: layout layout-plot buf-devices macro-devices array-netlist
 
 # drawn cells from their Magic scripts, into build/layout
 # The leaves come first, since the channel macro reads their cells.
@@ -147,6 +147,12 @@ seq-test:
 		cat build/rtl/run_$$bench.log; \
 		test $$status -eq 0 && grep -qx 'failures = 0' build/rtl/run_$$bench.log || exit 1; \
 	done
+
+# the sequencer's gate netlist for the array's benches, in a folder of its own
+# so that a flow run during a sign-off cannot rewrite it under a running bench
+array-netlist: flow
+	mkdir -p build/array
+	cp build/boa_seq.spice build/array/boa_seq.spice
 
 # sequencer through the stock OpenROAD flow into build/flow, its figures, and its gate netlist in build/boa_seq.spice
 flow:

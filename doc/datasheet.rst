@@ -130,6 +130,8 @@ The runs are:
   tt parameters of ``model/params_tt.txt``, noiseless.
 * L: ``signoff run signoff/boa_mux.toml`` and ``signoff run
   signoff/boa_drv.toml``, the array's multiplexer and ADC driver alone.
+* M: ``signoff run signoff/array.toml``, the array's ``.ac`` bench on the
+  transistor-level array.
 
 Specification figures
 ---------------------
@@ -772,14 +774,98 @@ checks.
      - at most 0.0008 dB (budget 0.2 dB)
      - extracted macro and leaves, I and A
 
+Four-channel array
+------------------
+
+``boa_array4`` (``top/boa_array4.spice``) holds four channel tiles on one
+shared bias, the multiplexer ``boa_mux``, the ADC driver ``boa_drv`` and the
+sequencer ``boa_seq`` as its routed gate netlist of the kit's standard
+cells. The shared block ``boa_bias_shared`` makes only the reference on
+IBIAS, PBT, NCAS and PCAS, from one 1.0 uA at IBIAS for the whole array.
+Each tile's own ``boa_bias_tile`` makes its Y-load line PBL and its servo
+lines ISRV and PACT, so that no integrator returns to a node that another
+tile drives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Use
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+   * - IN0P, IN0N to IN3P, IN3N
+     - input
+     - each tile's electrode signal, common mode at mid-supply
+   * - VREF
+     - input
+     - mid-supply reference, through 10 kOhm
+   * - IBIAS
+     - input
+     - 1.0 uA for the whole array, sunk from a source tied to VDD
+   * - ADC
+     - output
+     - to the ADC's 2 pF sampling capacitor
+   * - CLK, RST_N, EN
+     - input
+     - the sequencer's 500 kHz clock, reset and enable
+   * - CH[1:0], SAMPLE
+     - output
+     - the channel on ADC, and the sample strobe
+
+Run M is ``signoff run signoff/array.toml``, whose ``array_ac`` bench runs
+the transistor-level array (drawn leaves extracted, the bias blocks and the
+buffer as schematics) in ``.ac`` with the sequencer held in reset, driving
+one tile at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_1v62_0c
+     - tt
+     - ff_1v98_70c
+     - Run
+   * - Each tile's gain at 1 kHz
+     - 48 to 60 dB
+     - 53.80
+     - 53.81
+     - 53.83
+     - M
+   * - Each tile's high-pass corner
+     - 80 to 200 Hz
+     - 104.8
+     - 114.6
+     - 120.1
+     - M
+   * - Worst continuous crosstalk at 1 kHz, every pair of tiles
+     - at most -60 dB
+     - -88.1
+     - -88.4
+     - -86.9
+     - M
+   * - Array supply current at the operating point, sequencer in reset
+     - (140 uA at tt, from a clocked transient, not built)
+     - 131.1
+     - 132.0
+     - 132.9
+     - M
+
+The tiles are identical without mismatch, so the four tiles give the same
+gain and corner. The array's clocked transients, which would judge the
+memory between samples, the settling at ADC and the supply with the
+sequencer running, are not built yet (``signoff/pending``). The sampled gain
+and the power-up with the sequencer come from the model (run K).
+
 Four-channel array: sequencer
 -----------------------------
 
 The sequencer ``boa_seq`` (``rtl/boa_seq.sv``) will multiplex the four
 channels of a four-channel array onto one ADC input. Each channel gets a
 slot of four clocks, channels 0 to 3 in turn. At the 500 kHz clock a slot is
-8 us, so each channel is sampled at 31.25 kS/s. The array itself is not
-built yet (``signoff/pending``).
+8 us, so each channel is sampled at 31.25 kS/s.
 
 .. list-table::
    :header-rows: 1
@@ -872,8 +958,7 @@ Four-channel array: multiplexer and ADC driver
 
 The multiplexer ``boa_mux`` and the ADC driver ``boa_drv`` are drawn and
 signed off alone (run L: ``signoff run signoff/boa_mux.toml`` and
-``signoff run signoff/boa_drv.toml``, extracted, at the three corners). The
-array itself is not yet built or run (``signoff/pending``).
+``signoff run signoff/boa_drv.toml``, extracted, at the three corners).
 
 .. list-table::
    :header-rows: 1

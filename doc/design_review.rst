@@ -229,8 +229,11 @@ its schematic) or from ``signoff sim signoff/channel.toml BENCH
      - serious
      - The shared block is to make only PBT, NCAS, PCAS and the IBIAS
        reference, and each tile keeps its own servo branches and PBL line.
-     - Not built yet: the bias split, the array and its crosstalk and
-       high-pass rows stand in ``signoff/pending``.
+     - ``signoff run signoff/array.toml``, ``array_ac`` on the
+       transistor-level array: each tile's high-pass corner 104.8 to
+       120.1 Hz, and the worst crosstalk between tiles -86.9 dB at 1 kHz
+       (rows ``array_tile_hp_corner`` and ``array_crosstalk``). The
+       shared-PBL fault is not built yet.
    * - P2
      - Switching the 2 pF ADC capacitor straight onto a channel's OUT would
        kick the follower and leave a memory that a settling row cannot see.
@@ -256,7 +259,8 @@ its schematic) or from ``signoff sim signoff/channel.toml BENCH
        and long records go to the model.
      - ``make array-model`` carries the one-second record of four spike
        trains through the sequencer (53.77 dB on each channel). The
-       transistor-level array is not built yet.
+       transistor-level array runs ``.ac`` only (about 70 s a corner); its
+       clocked transients are not built yet.
    * - P5
      - A missing dead clock between slots is a fault that no analog row
        catches.

@@ -20,6 +20,7 @@ run_case generated-inputs sh tests/check_generated.sh
 run_case layout make layout
 run_case buffer-devices make buf-devices
 run_case macro-devices make macro-devices
+run_case array-netlist make array-netlist
 
 # every configuration in signoff/, each run whole
 configs="signoff/core.toml signoff/boa_ls.toml signoff/boa_fold.toml signoff/boa_cs.toml signoff/boa_servo.toml signoff/boa_buf.toml signoff/boa_bias.toml signoff/boa_mux.toml signoff/boa_drv.toml signoff/channel.toml signoff/macro.toml signoff/array.toml"

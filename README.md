@@ -26,6 +26,19 @@ as one macro, `boa_channel`, from those leaves.
                                            Y servo: symmetric lvt OTA, OUT against VREF -> 10.8 pF -> trim at XREF <-----------+
 ```
 
+The four-channel array `boa_array4` (`top/boa_array4.spice`) puts four
+such channels on one shared bias and multiplexes them onto one ADC input.
+Its clocked transients are not built yet (see `signoff/pending`).
+
+```
+ IN0P/N -[channel tile 0]- OUT0 -+
+ IN1P/N -[channel tile 1]- OUT1 -+-[boa_mux: four transmission gates]- AIN -[boa_drv: ADC driver]- ADC (2 pF)
+ IN2P/N -[channel tile 2]- OUT2 -+            ^
+ IN3P/N -[channel tile 3]- OUT3 -+            | SEL[3:0], one-hot, low in the first clock of each slot
+            ^ PBT NCAS PCAS IBIAS        boa_seq (gate netlist): CLK, RST_N, EN -> SEL[3:0], CH[1:0], SAMPLE
+ IBIAS -[boa_bias_shared]
+```
+
 ## Ports
 
 | Port | Direction | Use |
@@ -40,9 +53,9 @@ as one macro, `boa_channel`, from those leaves.
 
 | Folder | Contents |
 |---|---|
-| `blocks/` | the seven leaf cells of the channel and the array's multiplexer `boa_mux` and ADC driver `boa_drv`, one hand-written subcircuit a file |
+| `blocks/` | the seven leaf cells of the channel, and the array's shared and tile bias blocks, multiplexer `boa_mux` and ADC driver `boa_drv`, one hand-written subcircuit a file |
 | `layout/` | one Magic script a drawn cell (`boa_core.tcl`, the six other leaves of the channel, `boa_mux.tcl` and `boa_drv.tcl`, and `boa_channel.tcl` for the macro), their shared paint helpers in `paint.tcl`, and `plot_core.py`, which draws the pictures |
-| `top/` | `boa_channel.spice`, which wires the leaves (and `boa_channel_loop`, the same channel with each servo's sense input on its own port for the loop-gain bench) |
+| `top/` | `boa_channel.spice`, which wires the leaves (and `boa_channel_loop`, the same channel with each servo's sense input on its own port for the loop-gain bench), and `boa_array4.spice`, the four-channel array |
 | `benches/` | one ngspice deck a bench, the electrode model, the noise breakdown, sampled noise and windowed THD scripts and the datasheet's curve decks |
 | `model/` | `boa_channel.sv`, the real-number model, its benches and tests, `extract.py` (the model bench) and the long-record scripts |
 | `signoff/` | `channel.toml` (the channel), `core.toml` and one configuration for each other drawn leaf, `macro.toml` (the drawn channel macro), `array.toml` (the four-channel array's rows), the copy of the locked limits, `pending` and the p-well junction model bridge |
@@ -97,6 +110,8 @@ stand-ins.
 | Macro area (reported only) | at most 100,000 um2 (budget) | 93,806 um2 (428.88 x 218.72 um) | | layout |
 | Multiplexer on-resistance over 0.5 to 1.15 V (own row, `boa_mux.toml`) | at most 250 kOhm | 78.4 kOhm worst | ss_1v62_0c | extracted multiplexer |
 | ADC driver settling error 6 us after a select into 2 pF (own row, `boa_drv.toml`) | at most 0.5 mV | below tolerance; within 0.5 mV by 2.15 us | all corners | extracted driver and multiplexer |
+| Four-channel array, each tile's gain and high-pass corner (`array.toml`) | 48 to 60 dB, 80 to 200 Hz | 53.80 to 53.83 dB, 104.8 to 120.1 Hz | all corners | transistor-level array |
+| Four-channel array, worst crosstalk at 1 kHz (`array.toml`) | at most -60 dB | -86.9 dB | ff_1v98_70c | transistor-level array |
 | Sequencer reset test, bench around four channel models, routed DRC (`array.toml`) | 0 failures, 0 violations | 0, 0, 0 | | RTL and routed netlist |
 | Sequencer slack with a 5 % derate, setup and hold (`array.toml`) | at least 0 ns | 1597.1 and 0.66 ns (slow), 1598.9 and 0.16 ns (fast) | ss 1.60 V and ff 1.95 V Liberty | routed netlist |
 
