@@ -275,9 +275,13 @@ rose from 5.54 to 6.44 uVrms at tt when the X servo took over the high-pass
 corner, since its shot noise reaches X within the loop's bandwidth, and is
 6.39 uVrms with the leaves drawn.
 
-The crossings of run D were last run before the servo was split in two, on
-the channel whose high-pass corner was 23 to 33 Hz. ``doc/design_notes.rst``
-keeps those figures. They have not been run on the present channel.
+Over the 20 crossings of run D, on the same netlist, every row holds: the
+gain stays within 53.57 to 54.09 dB, the passband within 1.33 dB, THD at most
+0.23 % (0.41 % on the field potential), the noise 5.77 to 7.27 uVrms, the
+phase margin at least 78.8 deg, the high-pass corner 88 to 145 Hz and the
+low-pass corner 12.1 to 16.9 kHz. With 30 samples at five of them, THD stays
+at most 0.29 %, the output within 20.6 mV of mid-supply and CMRR at least
+79.8 dB. ``doc/design_notes.rst`` gives where each worst case lies.
 
 .. figure:: plot_gain.png
    :width: 90%
@@ -1017,4 +1021,3 @@ What was not run
   only, and without mismatch. The offset range over mismatch was run at
   ss_1v62_0c only.
 * The field-potential and 300 Hz rows were run without mismatch.
-* The corner crossings (run D) were not rerun after the servo was split.

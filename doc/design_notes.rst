@@ -249,22 +249,18 @@ noise spans 5.07 to 6.24 uVrms.
 Corner crossings
 ----------------
 
-The runs in this section were made on the channel before its servo was
-split in two (see "Servo under a field potential" below), when its
-high-pass corner was 23 to 33 Hz.
-
 Every channel bench was run once at the crossings that the
 specification's ranges allow, from a configuration that adds these corners
 to ``signoff/channel.toml`` (``tests/crossings.toml``), with ``make crossings``,
 which runs::
 
-    signoff sim tests/crossings.toml ac dc cmrr thd stability function powerup supply noise --corner CORNERS --samples 0
+    signoff sim tests/crossings.toml ac dc cmrr thd stability function powerup supply noise lfp --corner CORNERS --samples 0
 
 The corners are tt, ss, ff, sf and fs at 1.62 and 1.98 V and at 0 and
 70 C, with the passives high for ss, low for ff and typical otherwise, plus
 ss at 1.62 V and 0 C with the passives low and ff at 1.62 V and 70 C with
-the passives high. Every row held at every crossing, with the extracted
-core:
+the passives high. The channel ran with its six extracted leaves and the
+servo split in two. Every row held at every crossing:
 
 .. list-table::
    :header-rows: 1
@@ -273,41 +269,60 @@ core:
      - Worst over the 20 crossings
      - Where
    * - gain_1k_db
-     - 53.71 to 54.35
-     - fs_1v62_70c, sf_1v98_0c
+     - 53.57 to 54.09
+     - fs_1v62_70c (low)
    * - passband_dev_db
-     - 0.33
-     - ss_1v62_0c, passives low
+     - 1.33
+     - ss_1v62_70c
+   * - f_low_hz (row ``hp_corner``)
+     - 88.1 to 145.4
+     - ss_1v62_70c (low)
+   * - f_high_hz (row ``lp_corner``)
+     - 12,091 to 16,926
+     - ss_1v62_70c (low)
    * - thd_pct
-     - 0.29
+     - 0.23
+     - fs_1v62_0c
+   * - thd_pct at 300 Hz
+     - 0.21
+     - fs_1v62_0c
+   * - lfp_thd_pct
+     - 0.41
      - fs_1v62_0c
    * - phase_margin_deg
-     - 85.8
-     - ff_1v98_0c
+     - 78.8
+     - ff_1v62_0c
    * - settle_ms
-     - 558
+     - 41.4
      - ss_1v62_0c, passives low
    * - spike_gain_db
-     - 53.66 to 54.25
-     - fs_1v62_70c, sf_1v98_0c
+     - 53.53 to 54.07
+     - fs_1v62_70c (low)
    * - irn_uv
-     - 6.24
-     - ss_1v62_70c
+     - 7.27
+     - ff_1v62_70c
    * - idd_ua
-     - 33.5
+     - 33.97
      - fs_1v98_70c
    * - side-A cascode VDS
-     - 0.185 V
+     - 0.186 V
      - sf_1v62_0c
+
+The low-pass corner has the least margin: 12.09 kHz at ss_1v62_70c against
+the 12 kHz of its own row, because R_Y is lowest there and the MIM at Y is
+fixed. The passband row keeps 1.67 dB of margin at that crossing.
 
 The same configuration ran ``thd``, ``dc`` and ``cmrr`` with 30 mismatch
 samples at fs_1v62_0c, sf_1v62_0c, ss_1v62_0c with the passives low,
-ff_1v62_70c and ss_1v98_70c. The worst THD was 0.35 % (fs_1v62_0c), the
-worst output offset 16.3 mV (sf_1v62_0c) and the least CMRR 79.8 dB
-(fs_1v62_0c). No block stopped working or missed a row, so no crossing
-became a row of its own. The same runs on the schematic core, before the
-core was drawn, gave a THD of 0.37 %, an output offset of 22 mV and a CMRR
-of 80.4 dB at worst.
+ff_1v62_70c and ss_1v98_70c. The worst THD was 0.29 % (fs_1v62_0c), the
+worst output offset 20.6 mV (ss_1v98_70c) and the least CMRR 79.8 dB
+(sf_1v62_0c). No block stopped working or missed a row, so no crossing
+became a row of its own.
+
+The crossings before the servo split, on the channel with its core alone
+drawn, gave a gain of 53.71 to 54.35 dB, a THD of at most 0.29 % and a noise
+of 5.07 to 6.24 uVrms, and with 30 samples at five crossings a THD of at
+most 0.35 %, an offset of at most 16.3 mV and a CMRR of at least 79.8 dB.
 
 Model fault and the high-pass row
 ---------------------------------

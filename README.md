@@ -120,9 +120,8 @@ The datasheet adds the recording figures (the electrode offset held over
 31.25 kS/s, 7.24 uVrms at tt), the integration figures (PSRR, output noise
 to 100 kHz, NEF, overload recovery) and the model's long records. The
 noise stretch row is missed, and `doc/design_notes.rst` records the
-attempts. `make crossings` runs every bench at 20 more corners; its
-recorded results are from the channel before its servo was split, and it
-has not been rerun since.
+attempts. `make crossings` runs every bench at 20 more corners, and every
+row held there (`doc/design_notes.rst`).
 
 ## Sign-off
 
@@ -179,17 +178,18 @@ take minutes each.
 
 `.ci/run` installs the packages that the tests use, runs `make test` with an
 empty HOME, prints `signoff/pending` and ends with a line `N passed, N
-failed`. A whole run on a clean clone took 754 s on 8 cores here, with
+failed`. A whole run on a clean clone took 835 s on 8 cores here, with
 another job of three simulations running beside it. The test runner prints
 each case's time. The configurations took these times in that run:
 
 | Configuration | Time (s) |
 |---|---|
-| `core.toml` | 18 |
-| `boa_ls.toml`, `boa_fold.toml`, `boa_cs.toml`, `boa_buf.toml`, `boa_bias.toml`, `boa_mux.toml` | 4 to 5 each |
+| `core.toml` | 24 |
+| `boa_ls.toml`, `boa_fold.toml`, `boa_cs.toml`, `boa_buf.toml`, `boa_bias.toml`, `boa_mux.toml` | 4 to 6 each |
 | `boa_servo.toml` | 10 |
-| `boa_drv.toml` | 16 |
-| `channel.toml` | 428 |
-| `macro.toml` | 24 |
-| `array.toml` (with the sequencer's flow) | 66 |
-| `make buf-devices` and `make macro-devices` (stand-ins) | 13 and 56 |
+| `boa_drv.toml` | 15 |
+| `channel.toml` | 423 |
+| `macro.toml` | 27 |
+| `array.toml` (with the sequencer's flow and the array's `.ac` bench) | 99 |
+| `make array-netlist` (the sequencer's flow, for the array's benches) | 47 |
+| `make buf-devices` and `make macro-devices` (stand-ins) | 13 and 51 |
