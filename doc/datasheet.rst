@@ -818,10 +818,13 @@ tile drives.
      - output
      - the channel on ADC, and the sample strobe
 
-Run M is ``signoff run signoff/array.toml``, whose ``array_ac`` bench runs
+Run M is ``signoff run signoff/array.toml``. Its ``array_ac`` bench runs
 the transistor-level array (drawn leaves extracted, the bias blocks and the
 buffer as schematics) in ``.ac`` with the sequencer held in reset, driving
-one tile at a time.
+one tile at a time. Its ``array_supply`` bench runs the array for 110 us
+from the operating point, with the sequencer's gate netlist clocked at
+500 kHz through kit buffers and released from reset after two clocks, and
+takes the mean supply current over three frames.
 
 .. list-table::
    :header-rows: 1
@@ -850,17 +853,23 @@ one tile at a time.
      - -88.4
      - -86.9
      - M
+   * - Array supply current, three frames with the sequencer running, IBIAS included
+     - at most 140 uA (tt)
+     -
+     - 132.2
+     -
+     - M
    * - Array supply current at the operating point, sequencer in reset
-     - (140 uA at tt, from a clocked transient, not built)
+     -
      - 131.1
      - 132.0
      - 132.9
      - M
 
 The tiles are identical without mismatch, so the four tiles give the same
-gain and corner. The array's clocked transients, which would judge the
-memory between samples, the settling at ADC and the supply with the
-sequencer running, are not built yet (``signoff/pending``). The sampled gain
+gain and corner. The clocked transients that would judge the memory
+between samples and the settling at ADC are not built yet
+(``signoff/pending``). The sampled gain
 and the power-up with the sequencer come from the model (run K).
 
 Four-channel array: sequencer

@@ -259,8 +259,10 @@ its schematic) or from ``signoff sim signoff/channel.toml BENCH
        and long records go to the model.
      - ``make array-model`` carries the one-second record of four spike
        trains through the sequencer (53.77 dB on each channel). The
-       transistor-level array runs ``.ac`` only (about 70 s a corner); its
-       clocked transients are not built yet.
+       transistor-level array runs ``.ac`` (about 70 s a corner) and one
+       clocked transient of 110 us at tt for the supply row (about 3.5 CPU
+       minutes): 132.2 uA. The memory and settling transients are not built
+       yet.
    * - P5
      - A missing dead clock between slots is a fault that no analog row
        catches.

@@ -28,7 +28,7 @@ as one macro, `boa_channel`, from those leaves.
 
 The four-channel array `boa_array4` (`top/boa_array4.spice`) puts four
 such channels on one shared bias and multiplexes them onto one ADC input.
-Its clocked transients are not built yet (see `signoff/pending`).
+Its memory and settling rows are not built yet (see `signoff/pending`).
 
 ```
  IN0P/N -[channel tile 0]- OUT0 -+
@@ -112,6 +112,7 @@ stand-ins.
 | ADC driver settling error 6 us after a select into 2 pF (own row, `boa_drv.toml`) | at most 0.5 mV | below tolerance; within 0.5 mV by 2.15 us | all corners | extracted driver and multiplexer |
 | Four-channel array, each tile's gain and high-pass corner (`array.toml`) | 48 to 60 dB, 80 to 200 Hz | 53.80 to 53.83 dB, 104.8 to 120.1 Hz | all corners | transistor-level array |
 | Four-channel array, worst crosstalk at 1 kHz (`array.toml`) | at most -60 dB | -86.9 dB | ff_1v98_70c | transistor-level array |
+| Four-channel array, supply current over three frames with the sequencer running (`array.toml`) | at most 140 uA | 132.2 uA | tt | transistor-level array |
 | Sequencer reset test, bench around four channel models, routed DRC (`array.toml`) | 0 failures, 0 violations | 0, 0, 0 | | RTL and routed netlist |
 | Sequencer slack with a 5 % derate, setup and hold (`array.toml`) | at least 0 ns | 1597.1 and 0.66 ns (slow), 1598.9 and 0.16 ns (fast) | ss 1.60 V and ff 1.95 V Liberty | routed netlist |
 
