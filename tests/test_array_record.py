@@ -11,16 +11,12 @@ import numpy
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "model"))
 
+from case_count import Cases  # noqa: E402
+
 import run_array  # noqa: E402
 
-failed = 0
-
-
-def check(name, ok):
-    """Report one case and count it if it failed."""
-    global failed
-    print("test_array_record: %s %s" % (name, "ok" if ok else "FAILED"))
-    failed += not ok
+CASES = Cases("test_array_record")
+check = CASES.check
 
 
 def fails(function, *args):
@@ -95,8 +91,7 @@ def main():
     check("other frequency fails", fails(run_array.tone_gain, times_ns, other, 1000.0, 250e-6, 0.2, 0.3))
     check("empty window fails", fails(run_array.tone_gain, times_ns, tone, 1000.0, 250e-6, 0.7, 0.8))
 
-    print("test_array_record: %d failed" % failed)
-    return 1 if failed else 0
+    return CASES.finish()
 
 
 if __name__ == "__main__":

@@ -13,8 +13,10 @@ sys.path.insert(0, os.path.join(ROOT, "flow"))
 
 import cell_stubs  # noqa: E402
 import flow_figures  # noqa: E402
+from case_count import Cases  # noqa: E402
 
-failed = 0
+CASES = Cases("test_flow_figures")
+check = CASES.check
 
 ROUTE_LOG = """detailed_route -output_drc 5_route_drc.rpt
     Completing 20% with 12 violations.
@@ -52,13 +54,6 @@ X0 VGND A n1 VNB nfet w=1 l=1
 .subckt lib__inv_1 A VGND VNB VPB VPWR Y wmult=2
 .ends
 """
-
-
-def check(name, ok):
-    """Report one case and count it if it failed."""
-    global failed
-    print("test_flow_figures: %s %s" % (name, "ok" if ok else "FAILED"))
-    failed += not ok
 
 
 def fails(function, *args):
@@ -193,8 +188,7 @@ def main():
     check("card without ports fails", fails(cell_stubs.subcircuits, [".subckt lonely\n"]))
     check("unusable port name fails", fails(cell_stubs.subcircuits, [".subckt cell A B#1 Y\n"]))
 
-    print("test_flow_figures: %d failed" % failed)
-    return 1 if failed else 0
+    return CASES.finish()
 
 
 if __name__ == "__main__":

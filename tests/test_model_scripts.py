@@ -11,6 +11,8 @@ import tempfile
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "model"))
 
+from case_count import Cases  # noqa: E402
+
 import extract  # noqa: E402
 import params  # noqa: E402
 import run_linearity  # noqa: E402
@@ -18,14 +20,8 @@ import run_spikes  # noqa: E402
 import spike_source  # noqa: E402
 import thd_points  # noqa: E402
 
-failed = 0
-
-
-def check(name, ok):
-    """Report one case and count it if it failed."""
-    global failed
-    print("test_model_scripts: %s %s" % (name, "ok" if ok else "FAILED"))
-    failed += not ok
+CASES = Cases("test_model_scripts")
+check = CASES.check
 
 
 def raises(function, *args):
@@ -312,8 +308,7 @@ def main():
             handle.write("".join("%s x1\n" % name for name in names))
         check("garbled parameter fails", stops(params.parse, garbled))
 
-    print("test_model_scripts: %d failed" % failed)
-    return 1 if failed else 0
+    return CASES.finish()
 
 
 if __name__ == "__main__":

@@ -7,6 +7,8 @@ import subprocess
 import sys
 import tempfile
 
+from case_count import Cases
+
 SCRIPT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "tone_windows.py")
 STEP = 2e-6
 
@@ -40,13 +42,8 @@ def run(text, ends="0.004,0.008"):
 
 
 def main():
-    failed = 0
-
-    def check(name, condition):
-        nonlocal failed
-        print("test_tone_windows: %s: %s" % (name, "passed" if condition else "FAILED"))
-        if not condition:
-            failed += 1
+    cases = Cases("test_tone_windows")
+    check = cases.check
 
     # known answer: 2 % second and 1 % third harmonic give 2.236 %
     status, figures = run(record(0.008, [(1000, 0.1, 0), (2000, 0.002, 0), (3000, 0.001, 0)]))
@@ -76,8 +73,7 @@ def main():
     status, figures = run(" 0.0 1.0\n 2e-6 one\n")
     check("garbled record fails", status != 0 and not figures)
 
-    print("test_tone_windows: %d failed" % failed)
-    return 1 if failed else 0
+    return cases.finish()
 
 
 if __name__ == "__main__":
