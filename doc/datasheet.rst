@@ -869,8 +869,8 @@ takes the mean supply current over three frames.
 The tiles are identical without mismatch, so the four tiles give the same
 gain and corner. The clocked transients that would judge the memory
 between samples and the settling at ADC are not built yet
-(``signoff/pending``). The sampled gain
-and the power-up with the sequencer come from the model (run K).
+(``signoff/pending``). The sampled gain comes from the model (run K). The
+model's run of the power-up with the sequencer is not made yet.
 
 Four-channel array: sequencer
 -----------------------------
