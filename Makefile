@@ -93,7 +93,7 @@ plot-linearity: linearity thd-points
 plot-spikes: spikes-model
 	python3 model/plot_spikes.py
 
-.PHONY: datasheet-figures plots offset-range servo-linearity options-check
+.PHONY: datasheet-figures plots offset-range servo-linearity options-check dc-spread
 
 DATASHEET := build/datasheet
 DATASHEET_CONFIG := tests/curves.toml
@@ -119,6 +119,14 @@ OFFSETS := -12m,-8m,8m,12m
 
 offset-range: layout
 	$(SIGNOFF) sim $(CONFIG) ac dc thd --corner ss_1v62_0c --samples 30 --at offset=$(OFFSETS) -j $(DATASHEET_CORES) --out $(DATASHEET)/offset_range; test $$? -le 1
+
+# output DC and the trim's range over many mismatch samples at the fast, hot corner at high supply
+# signoff sim prints the worst sample of the out_dc row and how many samples
+# leave the trim at its end (trim_range); a missed row exits 1, which passes here.
+DC_SAMPLES ?= 1000
+
+dc-spread: layout
+	$(SIGNOFF) sim $(CONFIG) dc --corner ff_1v98_70c --samples $(DC_SAMPLES) -j $(DATASHEET_CORES) --out $(DATASHEET)/dc_spread; test $$? -le 1
 
 # both servo transconductors alone against the drive amplitude
 servo-linearity: layout

@@ -33,6 +33,9 @@ let qa_v = v(xdut.xcore.oa1_t)
 let qb_v = v(xdut.xcore.ob1_t)
 let actuator_gate_v = v(xdut.xservo.gate)
 let trim_over_pbl_v = v(xdut.trim) - v(xdut.pbl)
+
+* distance of the Y servo's output from the nearer rail, where the trim stops correcting
+let trim_rail_v = min(vdd_op - v(xdut.trim), v(xdut.trim))
 let cascode_a_vds = outa_v - qa_v
 let cascode_b_vds = x_v - qb_v
 let load_vsd = vdd_op - y_v
@@ -47,8 +50,9 @@ let drift_mv = abs(tran1.out_end - out_op) * 1000
 if drift_mv > 5
   echo "operating point failed: OUT drifts from it"
 else
-  let out_error_mv = abs(out_op - vdd_op / 2) * 1000
-  print out_error_mv x_v y_v outa_v cascode_a_vds cascode_b_vds load_vsd actuator_gate_v trim_over_pbl_v drift_mv
+  let out_offset_mv = (out_op - vdd_op / 2) * 1000
+  let out_error_mv = abs(out_offset_mv)
+  print out_error_mv out_offset_mv x_v y_v outa_v cascode_a_vds cascode_b_vds load_vsd actuator_gate_v trim_over_pbl_v trim_rail_v drift_mv
 end
 .endc
 .end
