@@ -28,7 +28,8 @@ xfold VDD TAIL_F OUTA X PBT PCAS boa_fold
 
 * second stage with its own supply ammeter
 * Its X input sits at VSS, so MN_L and M2 are off, Y rises to VDD and only
-* the X reference's 0.84 load unit draws current from PBL.
+* the X reference source, 0.72 load unit, draws current from PBL. TRIM sits at
+* VDD, so the trim pair carries nothing.
 vcs_vdd VDD VDD_CS 0
 xcs VDD_CS 0 0 Y PBL XREF VDD boa_cs
 
@@ -45,13 +46,13 @@ let vdd_op = v(vdd)
 
 * lines over IBIAS, each against its share
 * PBT feeds the fold's six tail units, 3 IBIAS. PBL feeds the X reference's
-* 0.84 load unit, 0.42 IBIAS. PACT sinks one unit, 0.5 IBIAS. ISRV comes
+* 0.72 load unit, 0.36 IBIAS. PACT sinks one unit, 0.5 IBIAS. ISRV comes
 * from five tail units in series, 0.11 IBIAS in the schematic at all three
 * corners, a little above a fifth of a unit. The bias's own VSS return
 * carries the reference, the sinks and the NCAS diodes, 5 IBIAS.
 let ibias_a = i(vibias)
 let pbt_ratio = i(vtail) / (3 * ibias_a)
-let pbl_ratio = i(vcs_vdd) / (0.42 * ibias_a)
+let pbl_ratio = i(vcs_vdd) / (0.36 * ibias_a)
 let pact_ratio = -i(vpact) / (0.5 * ibias_a)
 let isrv_ratio = i(visrv) / (0.11 * ibias_a)
 let vss_ratio = i(vbias_vss) / (5 * ibias_a)

@@ -22,13 +22,18 @@ xld2 Y PBL VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=16 ad=29 as=29 pd=200.58 ps=2
 xld3 Y PBL VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=16 ad=29 as=29 pd=200.58 ps=200.58
 xld4 Y PBL VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=16 ad=29 as=29 pd=200.58 ps=200.58
 
-* X reference, an MN_L unit fed by a 0.84 load unit and the trim
-* The X servo holds X at XREF, so MN_L and M2 carry four times the current
-* here. The Y servo sets the trim near 0.08 uA, so that M2 matches the load,
-* and its fourfold reach covers the second stage's offset on every sample.
-xref_src XREF PBL VDD VDD sky130_fd_pr__pfet_01v8 w=84 l=16 ad=24.36 as=24.36 pd=168.58 ps=168.58
-xtrim XREF TRIM VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* X reference, an MN_L unit fed by a 0.72 load unit and the trim
+* The X servo holds X at XREF, so MN_L and M2 carry four times the current here.
+xref_src XREF PBL VDD VDD sky130_fd_pr__pfet_01v8 w=72 l=16 ad=20.88 as=20.88 pd=144.58 ps=144.58
 xref_dio XREF XREF VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58
+
+* trim, two W21 L7 units in series
+* The upper unit on PBL limits the pair to 0.48 load unit, and the lower one on
+* TRIM steers within that limit, so the trim works near the middle of its range
+* and reaches about +-0.24 unit (+-25 % of the X reference current) either
+* way, with half the gm/I of a single device, which keeps the Y loop near 20 Hz.
+xtrim_limit tlimit PBL VDD VDD sky130_fd_pr__pfet_01v8 w=21 l=7 ad=6.09 as=6.09 pd=42.58 ps=42.58
+xtrim XREF TRIM tlimit VDD sky130_fd_pr__pfet_01v8 w=21 l=7 ad=6.09 as=6.09 pd=42.58 ps=42.58
 
 * low-pass corner, two 20x20 MIM units at Y
 * 1.6 pF beside Y's own 1.1 pF puts the corner near 16 kHz, so an ADC at

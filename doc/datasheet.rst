@@ -9,8 +9,8 @@ specification's 54 +/- 6 dB), from a 1.62 to 1.98 V supply at 0 to 70 C, on
 mirrors copy 1:5 into node X, and from one common-source stage. Two
 subthreshold gm-C servos hold every DC level and remove the electrode offset
 without an input capacitor or trim. The X servo holds X against a replica of
-the second stage's input diode and sets the high-pass corner near 115 Hz, so
-field potentials reach OUT 17 to 18 dB down. The Y servo holds OUT at VREF.
+the second stage's input diode and sets the high-pass corner near 105 Hz, so
+field potentials reach OUT 18 to 20 dB down. The Y servo holds OUT at VREF.
 A MIM capacitor at Y sets the low-pass corner near 14 kHz, which limits the
 noise that an ADC at 31.25 kS/s folds into band.
 
@@ -32,10 +32,12 @@ Block diagram
 The level shifters (``boa_ls``) move the input common mode down by one lvt
 VGS so that the PMOS pair has headroom at 1.62 V. ``boa_bias`` makes every
 bias line from the 1 uA at IBIAS. Both servos sit in ``boa_servo``, and the
-X reference with its trim device in ``boa_cs``. The X servo sees only the
+X reference with its trim pair in ``boa_cs``. The X servo sees only the
 few millivolts that X carries, so a plain lvt pair serves it linearly. The Y
-servo sees the whole output swing but crosses near 15 Hz, so its share of
-the distortion in band stays small. Every leaf is drawn in Magic
+servo sees the whole output swing but crosses near 20 Hz, so its share of
+the distortion in band stays small. Its trim pair steers the X reference
+current by up to about 25 % either way, which covers the second stage's
+spread over mismatch with room to spare. Every leaf is drawn in Magic
 (``doc/layout.rst``), and the channel is drawn as one macro from them.
 
 Pins
@@ -158,15 +160,15 @@ Min and max are over the three corners unless the row names samples.
      - extracted, A
    * - Gain over 30 mismatch samples at tt (``cmrr`` differential gain)
      - 
-     - 53.47
+     - 53.48
      - 
-     - 54.18
+     - 54.21
      - dB
      - extracted, A
    * - Gain sigma over mismatch (stretch)
      - at most 0.5
      - 
-     - 0.17
+     - 0.18
      - 
      - dB
      - extracted, A
@@ -177,18 +179,18 @@ Min and max are over the three corners unless the row names samples.
      - 0.97
      - dB
      - extracted, A
-   * - Output DC from mid-supply, 30 samples at tt
+   * - Output DC from mid-supply, 30 samples at each corner
      - at most 150
      - 0.1
-     - 5.2 (mean)
-     - 14.3
+     - 5.7 (mean at tt)
+     - 24.6
      - mV
      - extracted, A
-   * - CMRR at 1 kHz, 30 samples at tt
+   * - CMRR at 1 kHz, 30 samples at each corner
      - at least 60
-     - 87.9
-     - 97.9 (mean)
-     - 103.5
+     - 80.6
+     - 97.9 (mean at tt)
+     - 111.3
      - dB
      - extracted, A
    * - Input-referred noise, 300 Hz to 7.9 kHz
@@ -214,9 +216,9 @@ Min and max are over the three corners unless the row names samples.
      - extracted, A
    * - THD, 30 samples at ss_1v62_0c
      - at most 1
-     - 0.14
+     - 0.13
      - 
-     - 0.25
+     - 0.26
      - %
      - extracted, A
    * - Supply current
@@ -228,23 +230,23 @@ Min and max are over the three corners unless the row names samples.
      - extracted, A at tt, F at the others
    * - Spike train on a field potential, gain of each of 16 spikes
      - 48 to 60
-     - 53.75
-     - 53.78 to 53.80
+     - 53.76
+     - 53.78 to 53.79
      - 53.82
      - dB
      - extracted, A
    * - Servo loop phase margin, the smaller of the X and Y servos
      - at least 60
-     - 80.9
-     - 81.4
-     - 81.5
+     - 76.1
+     - 77.3
+     - 78.3
      - deg
      - extracted, A
    * - Model against transistors, 1 kHz gain
      - at most 0.5
-     - 0.014
-     - 0.014
-     - 0.023
+     - 0.000
+     - 0.003
+     - 0.026
      - dB
      - model and extracted, A
    * - Core mirror gain on real loads
@@ -277,16 +279,63 @@ corner, since its shot noise reaches X within the loop's bandwidth, and is
 
 Over the 20 crossings of run D, on the same netlist, every row holds: the
 gain stays within 53.57 to 54.09 dB, the passband within 1.33 dB, THD at most
-0.23 % (0.41 % on the field potential), the noise 5.77 to 7.27 uVrms, the
-phase margin at least 78.8 deg, the high-pass corner 88 to 145 Hz and the
-low-pass corner 12.1 to 16.9 kHz. With 30 samples at five of them, THD stays
-at most 0.29 %, the output within 20.6 mV of mid-supply and CMRR at least
-79.8 dB. ``doc/design_notes.rst`` gives where each worst case lies.
+0.23 % (0.37 % on the field potential), the noise 5.77 to 7.27 uVrms, the
+phase margin at least 75.2 deg, the high-pass corner 84 to 127 Hz, the
+low-pass corner 12.1 to 16.9 kHz and the output within 7.7 mV of mid-supply
+with 12 mV of second-stage offset. With 30 samples at five of them, THD
+stays at most 0.30 %, the output within 25.6 mV of mid-supply and CMRR at
+least 79.8 dB. ``doc/design_notes.rst`` gives where each worst case lies.
 
 .. figure:: plot_gain.png
    :width: 90%
 
    Gain against frequency at the three corners, extracted (``make plots``).
+
+Output level under mismatch
+---------------------------
+
+The Y servo holds OUT at VREF through a trim pair at XREF, which steers the
+second stage's current by up to about 25 % either way. The ``reach`` bench
+stands for a second-stage mismatch with a source of 12 mV, about five times
+the spread over mismatch, in series with the X servo's sense input. These
+rows are the project's own, in run A:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 10 10 10 10 18
+
+   * - Figure
+     - Limit
+     - ss_1v62_0c
+     - tt
+     - ff_1v98_70c
+     - Unit
+     - Source, run
+   * - Y servo's output from the nearer rail, worst of 30 samples
+     - at least 0.1
+     - 0.52
+     - 0.76
+     - 0.87
+     - V
+     - extracted, A (``trim_range``)
+   * - Output DC from mid-supply with 12 mV of second-stage offset, worse sign
+     - at most 150
+     - 5.1
+     - 0.7
+     - 7.0
+     - mV
+     - extracted, A (``trim_reach``)
+   * - Y servo's output from the nearer rail at the same offsets
+     - at least 0.1
+     - 0.45
+     - 0.71
+     - 0.80
+     - V
+     - extracted, A (``trim_reach_rail``)
+
+Over 1000 samples at ff_1v98_70c (``make dc-spread``), OUT stays within
+26.3 mV of mid-supply and the Y servo's output at least 0.85 V from either
+rail.
 
 Recording conditions
 --------------------
@@ -307,44 +356,44 @@ that a recording brings, in run A at the three corners.
      - Source, run
    * - High-pass corner (-3 dB from the 1 kHz gain)
      - 80 to 200
-     - 104.6
-     - 114.5
-     - 119.7
+     - 98.8
+     - 105.0
+     - 106.7
      - Hz
      - extracted, A (``hp_corner``)
    * - Low-pass corner (-3 dB from the 1 kHz gain)
      - 12 to 20
-     - 14.20
+     - 14.21
      - 14.48
      - 14.31
      - kHz
      - extracted, A (``lp_corner``)
    * - THD of a 500 uVpp 1 kHz tone on a 1 mVpp 20 Hz field potential, worst of four windows
      - at most 1
-     - 0.38
-     - 0.15
-     - 0.17
+     - 0.36
+     - 0.20
+     - 0.20
      - %
      - extracted, A (``thd_field_potential``)
    * - The field potential alone at OUT
      - 
-     - 72
      - 65
-     - 61
+     - 55
+     - 47
      - mVpp
      - extracted, A (``lfp``)
    * - THD, 500 uVpp differential at 300 Hz
      - at most 1
      - 0.18
-     - 0.076
-     - 0.13
+     - 0.073
+     - 0.14
      - %
      - extracted, A (``thd_300hz``)
    * - Power-up, supply ramp to OUT within 150 mV of mid-supply
      - at most 1500
-     - 39.6
-     - 18.1
-     - 6.3
+     - 12.2
+     - 5.3
+     - 11.6
      - ms
      - extracted, A
    * - Peak supply current after power-up
@@ -356,16 +405,16 @@ that a recording brings, in run A at the three corners.
      - extracted, A
    * - Model's high-pass corner
      - 80 to 200
-     - 122.0
-     - 132.9
-     - 139.4
+     - 121.1
+     - 131.4
+     - 137.4
      - Hz
      - model, A
    * - Model against transistors, THD at 1.5 mVpp and 1 kHz
      - at most 3
-     - 2.68
-     - 1.59
-     - 2.12
+     - 2.99
+     - 1.98
+     - 1.61
      - dB
      - model and extracted, A
 
@@ -376,9 +425,9 @@ into the field potential's second period. Before the servo was split, the
 same case gave 3.4 % at ss_1v62_0c.
 
 The high-pass response is that of the two servos nested, a second order
-below the corner, so a 20 Hz field potential reaches OUT 17 to 18 dB below
+below the corner, so a 20 Hz field potential reaches OUT 18 to 20 dB below
 the 1 kHz gain (``make plots``, gain curve). The X servo's own loop crosses
-at 136 to 155 Hz and the Y servo's at 14 to 15 Hz (``stability``, run F).
+at 139 to 162 Hz and the Y servo's at 19 to 25 Hz (``stability``, run F).
 
 Electrode offset
 ----------------
@@ -397,35 +446,35 @@ ss_1v62_0c:
      - +8 mV
      - +12 mV
    * - Gain at 1 kHz, dB
-     - 53.39 to 54.18
-     - 53.42 to 54.21
-     - 53.37 to 54.11
-     - 53.31 to 54.04
+     - 53.40 to 54.20
+     - 53.43 to 54.23
+     - 53.38 to 54.15
+     - 53.32 to 54.08
    * - Passband departure, dB
      - at most 1.05
      - at most 1.03
      - at most 0.95
-     - at most 0.94
+     - at most 0.93
    * - Output DC from mid-supply, mV
-     - at most 18.3
-     - at most 18.3
-     - at most 18.3
-     - at most 18.3
+     - at most 16.6
+     - at most 16.6
+     - at most 16.6
+     - at most 16.6
    * - THD at 1 kHz, %
      - at most 0.25
      - at most 0.25
-     - at most 0.25
-     - at most 0.25
+     - at most 0.26
+     - at most 0.26
    * - High-pass corner, Hz
-     - 32 to 53
-     - 57 to 81
-     - 112 to 148
-     - 122 to 160
+     - 32 to 47
+     - 56 to 73
+     - 116 to 137
+     - 126 to 148
 
 So the channel holds an electrode offset of +-12 mV on every sample with the
 specification's rows met, but on the negative side the high-pass corner
 falls as the actuator's current falls: below the 80 Hz of the ``hp_corner``
-row from about -8 mV. Field potentials then reach OUT less attenuated. At
+row at -8 mV. Field potentials then reach OUT less attenuated. At
 nominal, the gain and passband rows hold from -16 mV (ss_1v62_0c) or -18 mV
 (tt) to beyond +20 mV (run C). A wider range needs a bidirectional
 actuator.
@@ -473,19 +522,19 @@ ADC.
    * - Noise efficiency factor, 300 Hz to 7.9 kHz
      - 16.1
      - 16.2
-     - 16.0
+     - 16.1
      -
      - extracted, C
    * - PSRR at 1 kHz
      - 53.8
      - 63.2
-     - 63.3
+     - 63.4
      - dB
      - extracted, C
    * - Recovery after a 20 mV, 20 ms input overload
      - 5.5
-     - 5.0
-     - 4.8
+     - 4.9
+     - 4.6
      - ms
      - extracted, C
    * - X servo's input swing for 500 uVpp at 1 kHz
@@ -527,15 +576,15 @@ at DC through 1 GOhm:
    * - X servo, output THD at +-1 mV
      - 0.013 %
      - 0.008 %
-     - 0.013 %
+     - 0.014 %
    * - Y servo, Gm at +-125 mV against +-1 mV
-     - 0.78
-     - 0.80
-     - 0.84
+     - 0.81
+     - 0.83
+     - 0.86
    * - Y servo, Gm at +-250 mV against +-1 mV
-     - 0.52
-     - 0.55
+     - 0.57
      - 0.60
+     - 0.64
 
 .. figure:: plot_noise.png
    :width: 90%
@@ -634,14 +683,14 @@ It then runs the model at 1 kHz against the channel's ``ac`` bench, and at
      - 0.987
      - V/V
    * - X_SERVO_HZ
-     - 136.2
-     - 147.5
-     - 154.7
+     - 139.2
+     - 152.5
+     - 161.8
      - Hz
    * - Y servo corner (SERVO_GM_HZ x Y_RES x BUF_GAIN)
-     - 14.3
-     - 14.8
-     - 15.5
+     - 18.6
+     - 21.7
+     - 25.3
      - Hz
    * - SERVO_I_MAX
      - 8.4
@@ -649,9 +698,9 @@ It then runs the model at 1 kHz against the channel's ``ac`` bench, and at
      - 11.9
      - pA
    * - High-pass corner
-     - 122.0
-     - 132.9
-     - 139.4
+     - 121.1
+     - 131.4
+     - 137.4
      - Hz
    * - LP_HZ
      - 13.8
@@ -671,17 +720,17 @@ It then runs the model at 1 kHz against the channel's ``ac`` bench, and at
    * - A2
      - -9.1
      - 5.1
-     - 9.5
+     - 9.4
      - 1/V
    * - A3
      - -2.62e4
-     - -1.26e4
-     - -9.42e3
+     - -1.23e4
+     - -8.26e3
      - 1/V2
    * - Model gain at 1 kHz
-     - 53.78
-     - 53.80
+     - 53.77
      - 53.81
+     - 53.83
      - dB
    * - Transistor gain at 1 kHz
      - 53.80
@@ -690,16 +739,16 @@ It then runs the model at 1 kHz against the channel's ``ac`` bench, and at
      - dB
    * - Model THD at 1.5 mVpp and 1 kHz
      - 3.49
-     - 0.41
-     - 0.38
+     - 0.40
+     - 0.37
      - %
    * - Transistor THD at 1.5 mVpp and 1 kHz
-     - 2.56
-     - 0.34
-     - 0.30
+     - 2.47
+     - 0.32
+     - 0.31
      - %
 
-The model's high-pass corner lies 17 to 20 Hz above the channel's ``ac``
+The model's high-pass corner lies 22 to 31 Hz above the channel's ``ac``
 figure. The model takes each servo's corner from that servo's loop in the
 block bench, while the channel's corner is read off the whole response.
 
@@ -715,20 +764,20 @@ The model's long records (run E, tt parameters from
    * - One-second spike train on a 1 mVpp 20 Hz field potential and a 5 mV
        electrode offset, 60 to 100 uV spikes
      - gain in 300 Hz to 7.9 kHz
-     - 53.77 dB
+     - 53.78 dB
    * -
      - spike peak over output noise, model band
      - 17.0 dB
    * -
      - spike peak over output noise, 300 Hz to 7.9 kHz
-     - 22.1 dB
+     - 22.0 dB
    * - Linearity sweep at 1 kHz, from 100 uVpp
      - 1 % THD point, model
-     - 1.78 mVpp
+     - 1.785 mVpp
    * -
      - 1 % THD, transistors (``make thd-points``)
-     - between 1 and 2 mVpp at tt (0.12 % at 1 mVpp, 1.21 % at 2 mVpp),
-       just above 1 mVpp at ss_1v62_0c (0.78 % at 1 mVpp)
+     - between 1 and 2 mVpp at tt (0.12 % at 1 mVpp, 1.09 % at 2 mVpp),
+       just above 1 mVpp at ss_1v62_0c (0.77 % at 1 mVpp)
 
 .. figure:: plot_linearity.png
    :width: 90%
@@ -769,7 +818,7 @@ checks.
      - layout, I
    * - Macro LVS
      - open on the buffer's junction diodes, which the kit's extraction
-       cannot make; 309 devices and 7 ports match without them
+       cannot make; 310 devices and 7 ports match without them
      - layout, I
    * - Macro gain at 1 kHz, whole macro extracted
      - 53.80 to 53.83 dB
@@ -843,9 +892,9 @@ takes the mean supply current over three frames.
      - M
    * - Each tile's high-pass corner
      - 80 to 200 Hz
-     - 104.8
-     - 114.6
-     - 120.1
+     - 98.9
+     - 105.3
+     - 107.1
      - M
    * - Worst continuous crosstalk at 1 kHz, every pair of tiles
      - at most -60 dB
@@ -956,7 +1005,7 @@ falling edge in that clock, when SEL and CH are steady.
      - J (``make flow``)
    * - Spike gain of each channel from its samples, one-second record of four
        seeded spike trains on field potentials
-     - 53.77 dB on each channel
+     - 53.78 dB on each channel
      - K
    * - Sampled gain at 1 kHz, 500 uVpp
      - 53.78 dB on each channel, as the model without the sequencer
@@ -1030,3 +1079,7 @@ What was not run
   only, and without mismatch. The offset range over mismatch was run at
   ss_1v62_0c only.
 * The field-potential and 300 Hz rows were run without mismatch.
+* The output DC over 1000 samples (``make dc-spread``) was run at
+  ff_1v98_70c only. At the other corners the trim's reach rests on 30
+  samples and on the ``reach`` bench, whose offset source stands for the
+  second stage's mismatch as one VGS difference.

@@ -254,13 +254,14 @@ specification's ranges allow, from a configuration that adds these corners
 to ``signoff/channel.toml`` (``tests/crossings.toml``), with ``make crossings``,
 which runs::
 
-    signoff sim tests/crossings.toml ac dc cmrr thd stability function powerup supply noise lfp --corner CORNERS --samples 0
+    signoff sim tests/crossings.toml ac dc cmrr thd reach stability function powerup supply noise lfp --corner CORNERS --samples 0
 
 The corners are tt, ss, ff, sf and fs at 1.62 and 1.98 V and at 0 and
 70 C, with the passives high for ss, low for ff and typical otherwise, plus
 ss at 1.62 V and 0 C with the passives low and ff at 1.62 V and 70 C with
-the passives high. The channel ran with its six extracted leaves and the
-servo split in two. Every row held at every crossing:
+the passives high. The channel ran with its six extracted leaves, the servo
+split in two and the trim pair of the last entry below. Every row held at
+every crossing:
 
 .. list-table::
    :header-rows: 1
@@ -275,7 +276,7 @@ servo split in two. Every row held at every crossing:
      - 1.33
      - ss_1v62_70c
    * - f_low_hz (row ``hp_corner``)
-     - 88.1 to 145.4
+     - 83.6 to 127.0
      - ss_1v62_70c (low)
    * - f_high_hz (row ``lp_corner``)
      - 12,091 to 16,926
@@ -287,13 +288,13 @@ servo split in two. Every row held at every crossing:
      - 0.21
      - fs_1v62_0c
    * - lfp_thd_pct
-     - 0.41
+     - 0.37
      - fs_1v62_0c
    * - phase_margin_deg
-     - 78.8
+     - 75.2
      - ff_1v62_0c
    * - settle_ms
-     - 41.4
+     - 19.2
      - ss_1v62_0c, passives low
    * - spike_gain_db
      - 53.53 to 54.07
@@ -307,16 +308,26 @@ servo split in two. Every row held at every crossing:
    * - side-A cascode VDS
      - 0.186 V
      - sf_1v62_0c
+   * - out_error_mv at +-12 mV of second-stage offset (row ``trim_reach``)
+     - 7.66
+     - ss_1v98_70c
+   * - Y servo's output from the nearer rail at those offsets
+     - 0.41 V
+     - sf_1v62_0c
 
 The low-pass corner has the least margin: 12.09 kHz at ss_1v62_70c against
 the 12 kHz of its own row, because R_Y is lowest there and the MIM at Y is
-fixed. The passband row keeps 1.67 dB of margin at that crossing.
+fixed. The passband row keeps 1.67 dB of margin at that crossing. The
+high-pass corner comes next, 83.6 Hz against 80 Hz at the same crossing,
+where the X servo's loop is slowest (118 Hz) and the Y loop, at 16 Hz,
+pulls the nested corner below it.
 
 The same configuration ran ``thd``, ``dc`` and ``cmrr`` with 30 mismatch
 samples at fs_1v62_0c, sf_1v62_0c, ss_1v62_0c with the passives low,
-ff_1v62_70c and ss_1v98_70c. The worst THD was 0.29 % (fs_1v62_0c), the
-worst output offset 20.6 mV (ss_1v98_70c) and the least CMRR 79.8 dB
-(sf_1v62_0c). No block stopped working or missed a row, so no crossing
+ff_1v62_70c and ss_1v98_70c. The worst THD was 0.30 % (fs_1v62_0c), the
+worst output offset 25.6 mV (ss_1v98_70c), the least CMRR 79.8 dB
+(sf_1v62_0c), and the Y servo's output stayed at least 0.49 V from either
+rail (sf_1v62_0c). No block stopped working or missed a row, so no crossing
 became a row of its own.
 
 The crossings before the servo split, on the channel with its core alone
@@ -479,10 +490,11 @@ fell from 54.0 to 52.8 dB. M2 carried 5 % more than the load and the trim
 device sourced the difference into Y, so its current and its output
 conductance cut R_Y. A reference diode of the full MN_L width (trim near
 zero) gave 53.2 dB, but on 30 samples at ss_1v62_0c the trim ran off its
-range and OUT moved by up to 207 mV (limit 150 mV). The trim now sits at
-XREF, where a W10 device near 50 nA reaches M2 four times over and adds
-nothing at Y. The gain is 53.8 dB at every corner, and ``gds`` of the Y
-node (M2 81 nS, load 139 nS, trim none) gives R_Y of 4.5 MOhm.
+range and OUT moved by up to 207 mV (limit 150 mV). The trim then moved to
+XREF, where a W10 device near 50 nA reached M2 four times over and added
+nothing at Y (see the reach of the trim below for its present form). The
+gain is 53.8 dB at every corner, and ``gds`` of the Y node (M2 81 nS, load
+139 nS, trim none) gives R_Y of 4.5 MOhm.
 
 Noise after the servo split
 ---------------------------
@@ -623,3 +635,66 @@ Benches
 * In the development stub of the servo, the integrator's sign was once
   reversed, which drove OUT to a rail. The benches' operating-point check
   caught it.
+
+Reach of the Y servo's trim
+---------------------------
+
+The trim was one W10 L16 PMOS beside a 0.84 load unit at XREF. It can only
+add current, and the Y servo held it near 50 nA, so it could take the X
+reference current, and with it M2's, down by only about 9 %. A sample whose
+second stage needed more drove TRIM to VDD, turned the trim off, and left
+OUT below VREF by the second stage's open-loop offset. The out_dc row ran
+30 samples at tt alone, which rarely meet such a sample. The runs that
+showed it:
+
+* ``signoff sim signoff/channel.toml dc --corner ff_1v98_70c --samples 1400
+  --schematic``: 7 samples with the Y servo's output at VDD, 3 with OUT more
+  than 150 mV from mid-supply, the worst at -339.0 mV (sample 840).
+* ``make dc-spread`` (1000 samples at ff_1v98_70c, six leaves extracted):
+  -210.2 mV worst (sample 919), 3 samples beyond 150 mV and 6 with the trim
+  at its end (row ``trim_range``).
+* ``signoff sim signoff/channel.toml reach --at skew=...``, the ``reach``
+  bench, which puts a source in series with the X servo's sense input so
+  that the X servo holds X off XREF as a VGS mismatch in the second stage
+  would. The trim gave out between +6 and +8 mV at every corner, and at +12
+  mV OUT sat 730, 635 and 769 mV low at tt, ss_1v62_0c and ff_1v98_70c. Read
+  through that bench's curve, the 1393 samples of the first run that kept
+  their trim spread with a sigma of 2.4 mV of such an offset, so the worst
+  of 1400 sat near 9 mV.
+
+Three attempts followed, each run on a copy of the schematic with
+``signoff sim --schematic``:
+
+1. A larger single trim, W30 beside a W64 source or W20 beside a W74 one.
+   The trim's gm grows with its current, so the Y loop crossed at 41 and
+   29 Hz at tt, with margins of 68 and 74.5 deg. The two high-pass
+   sections then form one second-order section, whose -3 dB point fell to
+   92 and 102 Hz at tt (84.6 Hz on one of 30 samples for W30), too close
+   to the 80 Hz of the ``hp_corner`` row at the corner crossings.
+2. Two W20 L8 units in series beside a W74 source, the upper on PBL as a
+   current limit and the lower on TRIM. Such a pair steers its current along
+   a sigmoid with half a single device's gm/I at its middle, and reaches
+   either way by half its limit. It held -10 to +14 mV at the three corners,
+   but at ss_1v62_0c -12 mV left OUT 157 mV high. The Y loop crossed at 19.5
+   Hz at tt.
+3. Two W24 L8 units beside a W72 source. It held +-12 mV at all 20
+   crossings of ``tests/crossings.toml`` with the trim at least 0.39 V from
+   a rail, and kept OUT within 150 mV at +-14 mV at the three corners. The Y
+   loop crossed at 22 Hz at tt and 26 Hz at ff_1v98_70c. THD at 300 Hz and
+   on a field potential moved by under 0.05 %, noise by under 0.01 uVrms,
+   and power-up got faster.
+
+The drawn trim is the third attempt at the same W/L, two W21 L7 units,
+which fit side by side under the reference source in its column. The
+``reach`` rows ``trim_reach`` and ``trim_reach_rail`` hold +-12 mV, about
+five sigma, at every corner, and ``trim_range`` holds every sample of the
+out_dc row off the rails. After the change:
+
+* ``make dc-spread``: 26.3 mV worst (sample 336), no sample with the trim
+  at its end, the Y servo's output at least 0.85 V from either rail. TRIM
+  stayed within -18 to +93 mV of PBL, against -46 and +140 mV at -12 and
+  +12 mV of the ``reach`` bench at that corner.
+* ``signoff run signoff/channel.toml``: at +-12 mV OUT stays within 7.0 mV
+  of mid-supply and the trim at least 0.45 V from a rail. The Y loop crosses
+  at 18.6 to 25.3 Hz with a margin of at least 76.1 deg (80.9 deg before),
+  and the high-pass corner is 98.8 to 106.7 Hz (104.6 to 119.7 Hz before).

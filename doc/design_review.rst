@@ -31,10 +31,10 @@ its schematic) or from ``signoff sim signoff/channel.toml BENCH
      - The corner is now set by the X servo, a plain lvt pair at about
        3 nA on 20 pF of MIM, which sees only the few millivolts at X (see
        G1 and G2). The Y servo, the symmetric pair with the 16:1 division,
-       crosses near 15 Hz.
-     - ``ac`` at tt, ss_1v62_0c and ff_1v98_70c: f_low 114, 105 and
-       120 Hz, passband_dev at most 0.97 dB (rows ``hp_corner`` and
-       ``passband``). ``stability``: X servo crossover 147 Hz at tt.
+       crosses near 20 Hz.
+     - ``ac`` at tt, ss_1v62_0c and ff_1v98_70c: f_low 105, 99 and
+       107 Hz, passband_dev at most 0.97 dB (rows ``hp_corner`` and
+       ``passband``). ``stability``: X servo crossover 152 Hz at tt.
    * - R2
      - The Y load runs into its knee at ss, so THD is about 3 %.
      - serious
@@ -50,11 +50,11 @@ its schematic) or from ``signoff sim signoff/channel.toml BENCH
        harmonic at OUT.
      - serious
      - The symmetric pair of R1 now serves the Y servo alone, whose share
-       at OUT is scaled down by its 15 Hz crossover over the signal
+       at OUT is scaled down by its 19 to 25 Hz crossover over the signal
        frequency. The X servo, which sets the corner, sees no more than
        2 mVpp (G2).
-     - ``thd`` at tt: 0.06 % at 1 kHz, 0.08 % at 300 Hz. ``servo`` alone
-       (``make servo-linearity``): Y servo output THD 5.7 to 8.3 % at
+     - ``thd`` at tt: 0.06 % at 1 kHz, 0.07 % at 300 Hz. ``servo`` alone
+       (``make servo-linearity``): Y servo output THD 3.4 to 5.1 % at
        +-125 mV and 1 kHz.
    * - R4
      - The gain table assumed a weak-inversion pfet slope, so the typical
@@ -90,7 +90,7 @@ its schematic) or from ``signoff sim signoff/channel.toml BENCH
        branch, and the Y servo's to PBL, so both start near their working
        points with the actuator near its working current. A ``powerup``
        bench with rows of the project's own.
-     - ``powerup``: settles in 18 ms at tt, 40 ms at ss_1v62_0c and 6 ms
+     - ``powerup``: settles in 5 ms at tt, 12 ms at ss_1v62_0c and 12 ms
        at ff_1v98_70c, with a peak supply current of at most 34.0 uA.
    * - R8
      - Simulator defaults are the size of the servo's currents.
@@ -99,15 +99,16 @@ its schematic) or from ``signoff sim signoff/channel.toml BENCH
        A bench whose operating point fails prints no figure.
      - ``make options-check``: ``ac`` and ``dc`` (30 samples) at
        ff_1v98_70c, again from a copy of the configuration with 1e-16,
-       on the present servos: the high-pass corner moved from 125.2526 to
-       125.2533 Hz and the worst out_error from 21.567 to 21.562 mV.
+       on the present servos and trim: the high-pass corner moved from
+       106.7438 to 106.7447 Hz and the worst out_error from 24.564 to
+       24.559 mV.
    * - R9
      - The actuator's range depends on the fold's matching.
      - moderate
      - Fold devices of 1000 um2 a side. The actuator carries I_L (about
        1.9 uA) and covers 0.97 to 2.83 uA at every corner.
-     - ``dc``, 30 samples at ss_1v62_0c: actuator gate 0.266 to 0.285 V,
-       out_error at most 26 mV.
+     - ``dc``, 30 samples at ss_1v62_0c: actuator gate 0.262 to 0.282 V,
+       out_error at most 16.6 mV.
    * - S1
      - Gain, passband and noise are bound with the extracted core, but the
        ``ac`` and ``noise`` benches ran on the schematic core.
@@ -127,7 +128,7 @@ its schematic) or from ``signoff sim signoff/channel.toml BENCH
      - The servo OTA's doublet distorted at 1 kHz and had a large offset.
        It became a symmetric pair with a replica-line integrator, and the
        buffer's VGS fell by 70 mV (``doc/design_notes.rst``).
-     - Row ``thd_mismatch_ss``, 30 samples at ss_1v62_0c: 0.20 to 0.30 %.
+     - Row ``thd_mismatch_ss``, 30 samples at ss_1v62_0c: 0.13 to 0.26 %.
        ``make crossings``, 30 samples at four more corners: at most 0.37 %
        (fs_1v62_0c).
    * - F2
@@ -156,34 +157,34 @@ its schematic) or from ``signoff sim signoff/channel.toml BENCH
      - ``make datasheet-figures``: the gain and passband rows hold from -16
        mV (ss_1v62_0c) to beyond +20 mV of electrode offset, and recovery
        after a 20 mV, 20 ms overload takes about 5 ms. ``powerup``: at
-       most 40 ms. See G3 for the range over mismatch.
+       most 12 ms. See G3 for the range over mismatch.
    * - G1
      - A 500 uVpp 1 kHz tone on a 1 mVpp 20 Hz field potential reached
        3.4 % THD at ss_1v62_0c, because the 23 to 32 Hz corner passed the
        field potential at nearly full gain and the Y load ran out of
        headroom.
      - serious
-     - The high-pass corner rose to 105 to 120 Hz, set by an X servo that
-       sees only X's few millivolts, and a Y servo at about 15 Hz holds the
-       output level. The field potential reaches OUT 17 to 18 dB down.
+     - The high-pass corner rose to 99 to 107 Hz, set by an X servo that
+       sees only X's few millivolts, and a Y servo at about 20 Hz holds the
+       output level. The field potential reaches OUT 18 to 20 dB down.
      - Row ``thd_field_potential`` (``benches/lfp.sp``, four windows over
        the field potential's period, the tone taken as the difference from
-       a run without it, through ``benches/tone_windows.py``): 0.15 % at
-       tt, 0.38 % at ss_1v62_0c, 0.17 % at ff_1v98_70c. Row ``hp_corner``.
+       a run without it, through ``benches/tone_windows.py``): 0.20 % at
+       tt, 0.36 % at ss_1v62_0c, 0.20 % at ff_1v98_70c. Row ``hp_corner``.
    * - G2
      - The servo OTA was linear over only about +-45 mV against +-125 mV in
        band, so it rectified the tone and its THD share grew as f_HP / f.
      - serious
      - The swing is kept off the transconductor that sets the corner: the
        X servo compares X with XREF and sees 1.6 to 1.8 mVpp. The Y servo
-       sees the whole swing, but its crossover near 15 Hz keeps its share
+       sees the whole swing, but its crossover near 20 Hz keeps its share
        small. A stack of diode levels for +-250 mV of linear range did not
        fit at 1.62 V (``doc/design_notes.rst``).
-     - Row ``thd_300hz``: 0.08 % at tt, 0.18 % at ss_1v62_0c, 0.13 % at
+     - Row ``thd_300hz``: 0.07 % at tt, 0.18 % at ss_1v62_0c, 0.14 % at
        ff_1v98_70c. ``thd`` prints the X servo's input swing. ``make
        servo-linearity``: the X servo's Gm at +-10 mV is within 0.7 % of
-       its small-signal Gm. ``servo_stability``: 81 deg (Y) and 88 deg (X).
-       ``powerup``: at most 40 ms. R8 rerun as above.
+       its small-signal Gm. ``servo_stability``: 76 deg (Y) and 87 deg (X).
+       ``powerup``: at most 12 ms. R8 rerun as above.
    * - G3
      - The electrode offset range was stated without mismatch.
      - moderate
@@ -191,9 +192,9 @@ its schematic) or from ``signoff sim signoff/channel.toml BENCH
        offset-range`` runs ``ac``, ``dc`` and ``thd`` at -12, -8, 8 and
        12 mV on 30 samples at ss_1v62_0c. The range is stated in the
        datasheet.
-     - At +-12 mV on every sample: gain 53.31 to 54.21 dB, passband at most
-       1.05 dB, OUT within 18.3 mV of mid-supply, THD at most 0.25 %. The
-       high-pass corner falls to 57 to 81 Hz at -8 mV and 32 to 53 Hz at
+     - At +-12 mV on every sample: gain 53.32 to 54.23 dB, passband at most
+       1.05 dB, OUT within 16.6 mV of mid-supply, THD at most 0.26 %. The
+       high-pass corner falls to 56 to 73 Hz at -8 mV and 32 to 47 Hz at
        -12 mV, as the actuator's current falls.
    * - G4
      - The model fitted all its distortion as third harmonic and had no
@@ -206,10 +207,10 @@ its schematic) or from ``signoff sim signoff/channel.toml BENCH
        the nested X and Y servos, each corner from its loop in a block
        bench.
      - Row ``model_thd`` (model against transistors at 1.5 mVpp and 1 kHz,
-       a tone not used in the fit): 1.59 dB at tt, 2.68 dB at ss_1v62_0c,
-       2.12 dB at ff_1v98_70c. Row ``model_hp_corner``
-       (80 to 200 Hz): 122.0 to 139.4 Hz. ``make linearity``: 1 % THD at
-       1.78 mVpp in the model at tt, against 0.12 % at 1 mVpp and 1.21 % at
+       a tone not used in the fit): 1.98 dB at tt, 2.99 dB at ss_1v62_0c,
+       1.61 dB at ff_1v98_70c. Row ``model_hp_corner``
+       (80 to 200 Hz): 121.1 to 137.4 Hz. ``make linearity``: 1 % THD at
+       1.785 mVpp in the model at tt, against 0.12 % at 1 mVpp and 1.09 % at
        2 mVpp on the transistors (``make thd-points``).
    * - G5
      - The function rows drove spikes on a quiet electrode, so they
@@ -219,7 +220,7 @@ its schematic) or from ``signoff sim signoff/channel.toml BENCH
        electrode offset. The bench runs with and without the spikes and
        takes each spike's gain from the difference, slot by slot.
      - Rows ``function_tt`` and ``function`` on 16 spikes at each corner:
-       53.75 to 53.82 dB. On a copy with the
+       53.76 to 53.82 dB. On a copy with the
        buffer's body on VSS (``tests/faults/buffer_body_on_vss.patch``),
        ``signoff sim ... function --corner ss_1v62_0c`` read 52.43 to
        52.58 dB, with a spread of 0.15 dB.
@@ -230,8 +231,8 @@ its schematic) or from ``signoff sim signoff/channel.toml BENCH
      - The shared block is to make only PBT, NCAS, PCAS and the IBIAS
        reference, and each tile keeps its own servo branches and PBL line.
      - ``signoff run signoff/array.toml``, ``array_ac`` on the
-       transistor-level array: each tile's high-pass corner 104.8 to
-       120.1 Hz, and the worst crosstalk between tiles -86.9 dB at 1 kHz
+       transistor-level array: each tile's high-pass corner 98.9 to
+       107.1 Hz, and the worst crosstalk between tiles -86.9 dB at 1 kHz
        (rows ``array_tile_hp_corner`` and ``array_crosstalk``). The
        shared-PBL fault is not built yet.
    * - P2
@@ -258,7 +259,7 @@ its schematic) or from ``signoff sim signoff/channel.toml BENCH
      - Array transients are to stay within 0.3 ms from the operating point,
        and long records go to the model.
      - ``make array-model`` carries the one-second record of four spike
-       trains through the sequencer (53.77 dB on each channel). The
+       trains through the sequencer (53.78 dB on each channel). The
        transistor-level array runs ``.ac`` (about 70 s a corner) and one
        clocked transient of 110 us at tt for the supply row (about 3.5 CPU
        minutes): 132.2 uA. The memory and settling transients are not built
@@ -271,3 +272,10 @@ its schematic) or from ``signoff sim signoff/channel.toml BENCH
        make, and its failure count is a row.
      - Row ``seq_slots`` in ``signoff/array.toml``: 0 failures, and the
        planted ``tests/faults/seq_no_dead_clock.patch`` gives 32.
+   * - M1
+     - At ff_1v98_70c, 1 sample in 200 left the one-sided trim off and OUT
+       up to 339 mV low.
+     - serious
+     - A series trim pair steering +-25 %.
+     - ``make dc-spread``: no sample of 1000 at its end. Rows
+       ``trim_range``, ``trim_reach``.

@@ -73,7 +73,7 @@ them in 93,806 um2, within its budget of 100,000 um2. The multiplexer and
 the ADC driver belong to the four-channel array, outside the channel
 macro. The level shifters, the second stage, the servo and the bias take
 more than their budgets: the level shifters by their dummies, the second
-stage and the bias by their gates alone (9,164 and 9,564 um2), and the
+stage and the bias by their gates alone (9,106 and 9,564 um2), and the
 servo by its 17 MIM units of 30x30 um, which set its size with the devices
 beneath them.
 
@@ -989,14 +989,14 @@ The run ends in SIGNOFF PASS.
    * - Wiring capacitance (pex)
      - 1428 fF
    * - Line ratio row (``bias_line_ratio``)
-     - met at all three corners, from 0.9702 (ISRV at ss_1v62_0c) to 1.0324 (PBL at ff_1v98_70c)
+     - met at all three corners, from 0.9702 (ISRV at ss_1v62_0c) to 1.0349 (PBL at ff_1v98_70c)
 
 ``benches/bias_lines.sp`` drives the extracted bias with the blocks that its
 lines feed, at idle: ``boa_fold``, ``boa_core`` and ``boa_ls`` on PBT, PCAS,
 NCAS and IBIAS, ``boa_cs`` on PBL, and ``boa_servo`` on ISRV and PACT. IBIAS
 is 1 uA from a source tied to VDD. The second stage's X input sits at VSS,
-so that only its X reference's 0.84 load unit draws from PBL, through an
-ammeter on that block's supply. The bench prints each line's current over its
+and its TRIM input at VDD, so that only its X reference source, 0.72 load
+unit, draws from PBL, through an ammeter on that block's supply. The bench prints each line's current over its
 share of IBIAS as ``ratio``, and the row holds every value to 0.95 to 1.05.
 
 .. list-table::
@@ -1009,8 +1009,8 @@ share of IBIAS as ``ratio``, and the row holds every value to 0.95 to 1.05.
      - the fold's tail, six units
      - 3
    * - PBL
-     - the X reference's 0.84 load unit
-     - 0.42
+     - the X reference source, 0.72 load unit
+     - 0.36
    * - PACT
      - the actuator replica
      - 0.5
@@ -1039,19 +1039,19 @@ signoff/boa_bias.toml``.
      - VSS return
    * - tt
      - 0.9919
-     - 1.0120
+     - 1.0145
      - 0.9968
      - 0.9903
      - 0.9988
    * - ss_1v62_0c
      - 0.9851
-     - 0.9907
+     - 0.9932
      - 0.9863
      - 0.9702
      - 0.9953
    * - ff_1v98_70c
      - 0.9971
-     - 1.0324
+     - 1.0349
      - 0.9993
      - 1.0124
      - 1.0008
@@ -1064,7 +1064,7 @@ boa_cs layout
 =============
 
 ``boa_cs`` is the second stage: MN_L, M2 and the X reference diode, the Y
-loads with the reference source and the trim, and the two low-pass MIM units
+loads with the reference source and the trim pair, and the two low-pass MIM units
 at Y. The Magic script ``layout/boa_cs.tcl`` draws it from the kit's device
 generators, one generated device for each device of ``blocks/boa_cs.spice``.
 
@@ -1085,9 +1085,11 @@ met2 on the left of the column, the sources join the substrate ring on the
 right, and a substrate ring surrounds the column.
 
 The n-well holds five PMOS columns, left to right L1, L2, REF, L3 and L4.
-Each load is one W100 L16 finger, and the W84 L16 reference source stands in
+Each load is one W100 L16 finger, and the W72 L16 reference source stands in
 the middle column, beside the loads that it copies and at their centroid. The
-W10 L16 trim sits under the reference source in the same column. An n-tap
+trim pair's two W21 L7 units stand side by side under the reference source in
+the same column, the limit unit on the right with its source on the tap strip
+and its gate joined to the reference source's gate contact by a met1 line. An n-tap
 strip stands between every two columns, and each source joins the strip on
 its right. Every PMOS is drawn as one finger of its schematic width, because
 the kit's models are binned by finger width: the channel's ``ac`` bench,
@@ -1132,7 +1134,7 @@ Area
 
 The cell is 116.80 um wide and 102.92 um tall, 12,020 um2 as ``make layout``
 prints it. The budget is 10,000 um2, and the devices' gate area alone is
-9,164 um2 (7,904 of PMOS and 1,260 of NMOS), so the cell cannot meet it with
+9,106 um2 (7,846 of PMOS and 1,260 of NMOS), so the cell cannot meet it with
 the sizes of the schematic.
 
 Sign-off
@@ -1149,9 +1151,9 @@ SIGNOFF PASS.
    * - DRC, the kit's KLayout deck and Magic's full rules
      - no violation
    * - LVS, Magic's extraction against ``blocks/boa_cs.spice``
-     - 17 devices and 7 ports match, after the 2 dummies are dropped
+     - 18 devices and 7 ports match, after the 2 dummies are dropped
    * - Wiring capacitance (pex)
-     - 1503 fF, of which 1119 fF is the n-well to the substrate
+     - 1512 fF
    * - Copy gain row (``cs_copy_gain``, 0.95 to 1.05)
      - met at all three corners, 1.0019 to 1.0067
 
@@ -1864,7 +1866,7 @@ two lines, and its run of ``tests/macro_devices.toml`` ends in SIGNOFF PASS.
    * - LVS against the schematic
      - fails: ``dpw`` and ``ddn`` have no partner
    * - LVS without ``dpw`` and ``ddn`` (``make macro-devices``)
-     - 309 devices and 7 ports match
+     - 310 devices and 7 ports match
    * - Wiring capacitance (pex)
      - 9,150 fF
    * - Gain row (``gain_1k``, 48 to 60 dB)

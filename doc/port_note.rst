@@ -33,10 +33,11 @@ reason.
        stage, and two subthreshold gm-C servos hold every DC level without
        trim. The X servo compares X with XREF, a replica of one MN_L unit,
        and feeds X through a PMOS actuator. It removes the electrode and
-       first-stage offset and sets the high-pass corner near 115 Hz, and it
+       first-stage offset and sets the high-pass corner near 105 Hz, and it
        sees only about 2 mVpp of signal, so a plain pair is linear enough.
-       The Y servo compares OUT with VREF at a crossover near 15 Hz and
-       trims XREF, which sets the second stage's current against its load.
+       The Y servo compares OUT with VREF at a crossover near 20 Hz and
+       steers a trim pair at XREF, which sets the second stage's current
+       against its load within about +-25 % either way.
        Both integrators return to bias lines near their working points, so
        the loops start there at power-up.
    * - Second stage

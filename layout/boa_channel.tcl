@@ -237,7 +237,7 @@ foreach x {170.0 230.0 290.0} {
 }
 
 # Run TRIM from the second stage's trim gate to the servo's top bus
-set gate [at boa_cs 77.1 11.68]
+set gate [at boa_cs 77.1 22.68]
 set bus [at boa_servo 1.6 97.35]
 stack $gate m2 m4
 route m4 0.3 $gate [list [lindex $gate 0] [lindex $bus 1]]

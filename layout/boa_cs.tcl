@@ -15,18 +15,18 @@
 # The NMOS column holds MN_L (a), M2 (b) and the X reference diode (r) as one
 # line of W7 L20 units with a dummy at each end. Its tracks run on its left in
 # met2, and its sources meet the substrate strip on its right. The n-well holds
-# one W100 L16 column for each load with the W84 L16 reference source in the
-# middle column, and the trim under the reference source. Each PMOS is one
-# finger of its schematic width, because the kit's models are binned by finger
-# width and W20 fingers of a load cost 0.23 dB of gain. The two MIM units at Y
-# lie over the lower half of the NMOS column.
+# one W100 L16 column for each load with the W72 L16 reference source in the
+# middle column, and the trim's two W21 L7 units side by side under it. Each
+# PMOS is one finger of its schematic width, because the kit's models are
+# binned by finger width and W20 fingers of a load cost 0.23 dB of gain. The
+# two MIM units at Y lie over the lower half of the NMOS column.
 source [file join [file dirname [info script]] paint.tcl]
 
 # Unit sizes
 set nmos_unit {w 7 l 20 nf 1 guard 0 topc 1 botc 0}
 set load_unit {w 100 l 16 nf 1 guard 0 topc 1 botc 0}
-set reference_unit {w 84 l 16 nf 1 guard 0 topc 1 botc 0}
-set trim_unit {w 10 l 16 nf 1 guard 0 topc 1 botc 0}
+set reference_unit {w 72 l 16 nf 1 guard 0 topc 1 botc 0}
+set trim_unit {w 21 l 7 nf 1 guard 0 topc 1 botc 0}
 set lowpass_unit {w 20 l 20}
 
 # NMOS column: units bottom to top, tracks left of the units
@@ -48,9 +48,10 @@ set pmos_x 26.55
 set pmos_y 1.05
 set column_pitch 18.14
 set column_kind {load load reference load load}
-set reference_y [expr {$pmos_y + 16.0}]
+set reference_y [expr {$pmos_y + 28.0}]
 set gate_y [expr {$pmos_y + 100.63}]
-set trim_gate_y [expr {$pmos_y + 10.63}]
+set trim_gate_y [expr {$pmos_y + 21.63}]
+set limit_dx 8.54
 set pmos_ring_x0 [expr {$pmos_x - 0.85}]
 set pmos_ring_x1 [expr {$pmos_x + 4 * $column_pitch + 17.79}]
 set pmos_ring_y0 [expr {$pmos_y - 0.85}]
@@ -124,6 +125,7 @@ foreach kind $column_kind name {load1 load2 reference load3 load4} k {0 1 2 3 4}
     device pfet_01v8 $name [column_x $k] $y {*}[set ${kind}_unit]
 }
 device pfet_01v8 trim [column_x 2] $pmos_y {*}$trim_unit
+device pfet_01v8 trim_limit [expr {[column_x 2] + $limit_dx}] $pmos_y {*}$trim_unit
 
 # Tie the n-well's ring and the strips between columns to VDD
 tap_ring n $pmos_ring_x0 $pmos_ring_y0 $pmos_ring_x1 $pmos_ring_y1
@@ -134,10 +136,17 @@ for {set k 0} {$k < 4} {incr k} {
 rect nwell [expr {$pmos_ring_x0 - 0.2}] [expr {$pmos_ring_y0 - 0.2}] [expr {$pmos_ring_x1 + 0.2}] [expr {$pmos_ring_y1 + 0.2}]
 
 # Join each source to the tap strip on its right
-foreach {k y w} [list 0 $pmos_y 100 1 $pmos_y 100 2 $reference_y 84 2 $pmos_y 10 3 $pmos_y 100 4 $pmos_y 100] {
+foreach {k y w} [list 0 $pmos_y 100 1 $pmos_y 100 2 $reference_y 72 3 $pmos_y 100 4 $pmos_y 100] {
     set x [column_x $k]
     rect m1 [expr {$x + 16.5}] [expr {$y + 0.31}] [expr {$x + 17.79}] [expr {$y + $w + 0.31}]
 }
+
+# Join the trim's series node, the limit's source to the strip and its gate up to PBL
+# The gate line runs in met1 over the reference source to that source's gate contact.
+set x [expr {[column_x 2] + $limit_dx}]
+rect m1 [expr {$x - 1.14}] [expr {$pmos_y + 0.31}] [expr {$x + 0.65}] [expr {$pmos_y + 21.31}]
+rect m1 [expr {$x + 7.29}] [expr {$pmos_y + 0.31}] [expr {[column_x 2] + 17.79}] [expr {$pmos_y + 21.31}]
+rect m1 [expr {$x + 3.81}] [expr {$pmos_y + 21.4}] [expr {$x + 4.13}] [expr {$gate_y + 0.16}]
 
 # Wire the loads' drains to Y and every gate but the trim's to PBL
 foreach k {0 1 3 4} {
@@ -156,8 +165,8 @@ via1 $x [expr {$reference_y + 2.3}]
 rect m2 [expr {$x - 0.16}] [expr {$pmos_y + 5.14}] [expr {$x + 0.16}] [expr {$reference_y + 2.46}]
 via1 $x $join_xref
 rect m2 [expr {$pmos_ring_x0 + 0.065}] [expr {$join_xref - 0.16}] [expr {$x + 0.16}] [expr {$join_xref + 0.16}]
-via1 [expr {[column_x 2] + 8.47}] $trim_gate_y
-rect m2 [expr {[column_x 2] + 8.31}] [expr {$trim_gate_y - 0.16}] [expr {$pmos_ring_x1 + 0.2}] [expr {$trim_gate_y + 0.16}]
+via1 [expr {[column_x 2] + 3.97}] $trim_gate_y
+rect m2 [expr {[column_x 2] + 3.81}] [expr {$trim_gate_y - 0.16}] [expr {$pmos_ring_x1 + 0.2}] [expr {$trim_gate_y + 0.16}]
 
 # Join Y and XREF to the NMOS column's tracks on met3
 via2 $track_y $join_y

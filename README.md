@@ -7,7 +7,7 @@ drives a 2 pF ADC sampling capacitor with 54 dB of nominal midband gain
 comes from ratioed cascode current mirrors (1:5) and one common-source
 stage. Two subthreshold gm-C servos hold every DC level, so the channel
 needs no input capacitor and no trim. The X servo holds the high-impedance
-node X and sets the high-pass corner near 115 Hz, and the Y servo holds OUT
+node X and sets the high-pass corner near 105 Hz, and the Y servo holds OUT
 at VREF. Two MIM units at Y set the low-pass corner near 14 kHz. Every
 leaf is drawn in Magic, and the channel's benches run on the extracted
 leaves, all but the buffer, whose deep n-well junctions the kit's
@@ -71,8 +71,9 @@ seven leaves run extracted (capacitance only) in every channel bench; the
 buffer stays a schematic with its junction diodes, so signoff labels the
 channel's figures "schematic". The runs are `signoff run` on each
 configuration in `signoff/` (whole: the corners tt, ss_1v62_0c and
-ff_1v98_70c, and 30 fixed-seed mismatch samples at tt where a row asks for
-them, at ss_1v62_0c for `thd_mismatch_ss`). Every configuration ends in
+ff_1v98_70c, and 30 fixed-seed mismatch samples where a row asks for
+them: at each of the three corners for the output DC, CMRR and trim range
+rows, at tt for the gain sigma and at ss_1v62_0c for `thd_mismatch_ss`). Every configuration ends in
 SIGNOFF PASS except `boa_buf.toml` and `macro.toml`, which end in SIGNOFF
 OPEN on their LVS items, held in `signoff/pending` as tool items with their
 stand-ins.
@@ -81,24 +82,27 @@ stand-ins.
 |---|---|---|---|---|
 | Midband gain at 1 kHz | 48 to 60 dB | 53.80 to 53.83 dB | all corners | extracted leaves |
 | Passband departure, 300 Hz to 7.9 kHz | at most 3 dB | 0.97 dB worst | ss_1v62_0c | extracted leaves |
-| Output DC from mid-supply | at most 150 mV | 14.3 mV worst | tt, 30 samples | extracted leaves |
-| CMRR at 1 kHz | at least 60 dB | 87.9 dB worst | tt, 30 samples | extracted leaves |
+| Output DC from mid-supply | at most 150 mV | 24.6 mV worst | ff_1v98_70c, 30 samples at each corner | extracted leaves |
+| CMRR at 1 kHz | at least 60 dB | 80.6 dB worst | ss_1v62_0c, 30 samples at each corner | extracted leaves |
 | Input-referred noise, 300 Hz to 7.9 kHz (.noise) | at most 8 uVrms | 6.39 uVrms | tt | extracted leaves |
 | THD, 500 uVpp at 1 kHz | at most 1 % | 0.19 % worst | ss_1v62_0c | extracted leaves |
-| THD under mismatch (own row) | at most 1 % | 0.25 % worst | ss_1v62_0c, 30 samples | extracted leaves |
+| THD under mismatch (own row) | at most 1 % | 0.26 % worst | ss_1v62_0c, 30 samples | extracted leaves |
 | Supply current | at most 40 uA | 33.8 uA | tt | extracted leaves |
-| Spike train on a 1 mVpp 20 Hz field potential and a 5 mV electrode offset, gain of each of 16 spikes | 48 to 60 dB | 53.78 to 53.80 dB at tt, 53.75 to 53.82 dB | all corners | extracted leaves |
-| Servo loop phase margin, the smaller of the two servos | at least 60 deg | 80.9 deg worst | ss_1v62_0c | extracted leaves |
-| Model against transistors, 1 kHz gain | at most 0.5 dB | 0.023 dB worst | ff_1v98_70c | model and extracted leaves |
-| High-pass corner (own row) | 80 to 200 Hz | 104.6 to 119.7 Hz | all corners | extracted leaves |
+| Spike train on a 1 mVpp 20 Hz field potential and a 5 mV electrode offset, gain of each of 16 spikes | 48 to 60 dB | 53.78 to 53.79 dB at tt, 53.76 to 53.82 dB | all corners | extracted leaves |
+| Servo loop phase margin, the smaller of the two servos | at least 60 deg | 76.1 deg worst | ff_1v98_70c | extracted leaves |
+| Model against transistors, 1 kHz gain | at most 0.5 dB | 0.026 dB worst | ss_1v62_0c | model and extracted leaves |
+| High-pass corner (own row) | 80 to 200 Hz | 98.8 to 106.7 Hz | all corners | extracted leaves |
 | Low-pass corner (own row) | 12 to 20 kHz | 14.2 to 14.5 kHz | all corners | extracted leaves |
-| THD of a 500 uVpp 1 kHz tone on a 1 mVpp 20 Hz field potential, worst window (own row) | at most 1 % | 0.38 % worst | ss_1v62_0c | extracted leaves |
+| THD of a 500 uVpp 1 kHz tone on a 1 mVpp 20 Hz field potential, worst window (own row) | at most 1 % | 0.36 % worst | ss_1v62_0c | extracted leaves |
 | THD, 500 uVpp at 300 Hz (own row) | at most 1 % | 0.18 % worst | ss_1v62_0c | extracted leaves |
-| Model's high-pass corner (own row) | 80 to 200 Hz | 122.0 to 139.4 Hz | all corners | model |
-| Model against transistors, THD at 1.5 mVpp (own row) | at most 3 dB | 2.68 dB worst | ss_1v62_0c | model and extracted leaves |
-| Power-up settling to within 150 mV (own row) | at most 1500 ms | 39.6 ms worst | ss_1v62_0c | extracted leaves |
+| Model's high-pass corner (own row) | 80 to 200 Hz | 121.1 to 137.4 Hz | all corners | model |
+| Model against transistors, THD at 1.5 mVpp (own row) | at most 3 dB | 2.99 dB worst | ss_1v62_0c | model and extracted leaves |
+| Power-up settling to within 150 mV (own row) | at most 1500 ms | 12.2 ms worst | ss_1v62_0c | extracted leaves |
 | Peak supply current after power-up (own row) | at most 40 uA | 34.0 uA worst | ff_1v98_70c | extracted leaves |
-| Gain sigma over mismatch (stretch) | at most 0.5 dB | 0.17 dB | tt, 30 samples | extracted leaves |
+| Distance of the Y servo's output from the nearer rail, every out_dc sample (own row) | at least 0.1 V | 0.52 V worst | ss_1v62_0c, 30 samples at each corner | extracted leaves |
+| Output DC with a 12 mV second-stage offset of either sign (own row) | at most 150 mV | 7.0 mV worst | ff_1v98_70c | extracted leaves |
+| Distance of the Y servo's output from the nearer rail at the same offsets (own row) | at least 0.1 V | 0.45 V worst | ss_1v62_0c | extracted leaves |
+| Gain sigma over mismatch (stretch) | at most 0.5 dB | 0.18 dB | tt, 30 samples | extracted leaves |
 | Noise (stretch) | at most 5 uVrms | 6.39 uVrms, missed | tt | extracted leaves |
 | Core mirror gain (own row, `core.toml`) | 4.75 to 5.25 | 4.98 to 5.00 | all corners | extracted core alone |
 | Core DRC and LVS (`core.toml`) | clean, match | clean, match | | layout |
@@ -106,11 +110,11 @@ stand-ins.
 | Leaf rows, DRC and LVS (`boa_ls`, `boa_fold`, `boa_cs`, `boa_servo`, `boa_buf`, `boa_bias` configurations) | own limits, clean, match | every row met, DRC clean, LVS match; the buffer's LVS open on its junction diodes, 68 devices match without them (`make buf-devices`) | all corners | extracted leaf alone |
 | Macro gain at 1 kHz (`macro.toml`) | 48 to 60 dB | 53.80 to 53.83 dB | all corners | extracted macro |
 | Gain change, whole macro against leaves extracted | at most 0.2 dB | 0.0008 dB worst | ss_1v62_0c | extracted macro and leaves |
-| Macro DRC and LVS (`macro.toml`, `make macro-devices`) | clean, match | DRC clean; LVS open on the buffer's junction diodes, 309 devices and 7 ports match without them | | layout |
+| Macro DRC and LVS (`macro.toml`, `make macro-devices`) | clean, match | DRC clean; LVS open on the buffer's junction diodes, 310 devices and 7 ports match without them | | layout |
 | Macro area (reported only) | at most 100,000 um2 (budget) | 93,806 um2 (428.88 x 218.72 um) | | layout |
 | Multiplexer on-resistance over 0.5 to 1.15 V (own row, `boa_mux.toml`) | at most 250 kOhm | 78.4 kOhm worst | ss_1v62_0c | extracted multiplexer |
 | ADC driver settling error 6 us after a select into 2 pF (own row, `boa_drv.toml`) | at most 0.5 mV | below tolerance; within 0.5 mV by 2.15 us | all corners | extracted driver and multiplexer |
-| Four-channel array, each tile's gain and high-pass corner (`array.toml`) | 48 to 60 dB, 80 to 200 Hz | 53.80 to 53.83 dB, 104.8 to 120.1 Hz | all corners | transistor-level array |
+| Four-channel array, each tile's gain and high-pass corner (`array.toml`) | 48 to 60 dB, 80 to 200 Hz | 53.80 to 53.83 dB, 98.9 to 107.1 Hz | all corners | transistor-level array |
 | Four-channel array, worst crosstalk at 1 kHz (`array.toml`) | at most -60 dB | -86.9 dB | ff_1v98_70c | transistor-level array |
 | Four-channel array, supply current over three frames with the sequencer running (`array.toml`) | at most 140 uA | 132.2 uA | tt | transistor-level array |
 | Sequencer reset test, bench around four channel models, routed DRC (`array.toml`) | 0 failures, 0 violations | 0, 0, 0 | | RTL and routed netlist |
@@ -171,6 +175,9 @@ also need matplotlib (`python3 -m pip install matplotlib`).
   -12 to +12 mV on 30 samples at ss_1v62_0c, `make servo-linearity` drives
   both servo transconductors alone, and `make options-check` reruns `ac` and
   `dc` at ff_1v98_70c with the simulator's tolerances ten times tighter.
+- `make dc-spread` runs the `dc` bench on 1000 mismatch samples at
+  ff_1v98_70c and prints the worst output offset and how many samples leave
+  the Y servo's trim at its end (`DC_SAMPLES` sets the count).
 
 The long records, the datasheet runs and the crossings run outside CI and
 take minutes each.
