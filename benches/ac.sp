@@ -34,7 +34,13 @@ else
   meas ac gain_1k_db find gain at=1k
   meas ac gain_min_db min gain from=300 to=7.9k
   meas ac gain_max_db max gain from=300 to=7.9k
-  let passband_dev_db = max(gain_1k_db - gain_min_db, gain_max_db - gain_1k_db)
+
+  * take the band's ends too, which fall between the sweep's points
+  meas ac gain_300_db find gain at=300
+  meas ac gain_7k9_db find gain at=7.9k
+  let gain_low_db = min(gain_min_db, min(gain_300_db, gain_7k9_db))
+  let gain_high_db = max(gain_max_db, max(gain_300_db, gain_7k9_db))
+  let passband_dev_db = max(gain_1k_db - gain_low_db, gain_high_db - gain_1k_db)
   print passband_dev_db
   let gain_3db = gain_1k_db - 3
   meas ac f_low_hz when gain=gain_3db rise=1

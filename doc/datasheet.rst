@@ -174,9 +174,9 @@ Min and max are over the three corners unless the row names samples.
      - extracted, A
    * - Passband departure, 300 Hz to 7.9 kHz
      - at most 3
-     - 0.92
-     - 0.92
-     - 0.97
+     - 1.02
+     - 1.02
+     - 1.08
      - dB
      - extracted, A
    * - Output DC from mid-supply, 30 samples at each corner
@@ -278,7 +278,7 @@ corner, since its shot noise reaches X within the loop's bandwidth, and is
 6.39 uVrms with the leaves drawn.
 
 Over the 20 crossings of run D, on the same netlist, every row holds: the
-gain stays within 53.57 to 54.09 dB, the passband within 1.33 dB, THD at most
+gain stays within 53.57 to 54.09 dB, the passband within 1.46 dB, THD at most
 0.23 % (0.37 % on the field potential), the noise 5.77 to 7.27 uVrms, the
 phase margin at least 75.2 deg, the high-pass corner 84 to 127 Hz, the
 low-pass corner 12.1 to 16.9 kHz and the output within 7.7 mV of mid-supply
@@ -451,10 +451,10 @@ ss_1v62_0c:
      - 53.38 to 54.15
      - 53.32 to 54.08
    * - Passband departure, dB
+     - at most 1.16
+     - at most 1.13
      - at most 1.05
      - at most 1.03
-     - at most 0.95
-     - at most 0.93
    * - Output DC from mid-supply, mV
      - at most 16.6
      - at most 16.6
@@ -496,16 +496,16 @@ ADC.
      - Unit
      - Source, run
    * - Input-referred noise, 300 Hz to 7.9 kHz, with the aliases of an ADC at 31.25 kS/s
-     - 6.70
      - 6.59
      - 7.24
      - 8.14
+     - uVrms
      - extracted, F (``sampled_noise``)
    * - The part of it folded in from above 15.6 kHz
-     - 3.26
      - 3.11
      - 3.41
      - 3.75
+     - uVrms
      - extracted, F
    * - Output noise, 10 Hz to 100 kHz
      - 4.90
@@ -539,9 +539,9 @@ ADC.
      - extracted, C
    * - X servo's input swing for 500 uVpp at 1 kHz
      - 1.82
-     - 1.82
      - 1.77
-     - 1.73
+     - 1.72
+     - mVpp
      - extracted, A (``thd``)
 
 ``benches/sampled_noise.py`` folds the output noise density of ``.noise``,

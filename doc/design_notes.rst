@@ -273,7 +273,7 @@ every crossing:
      - 53.57 to 54.09
      - fs_1v62_70c (low)
    * - passband_dev_db
-     - 1.33
+     - 1.46
      - ss_1v62_70c
    * - f_low_hz (row ``hp_corner``)
      - 83.6 to 127.0
@@ -317,7 +317,7 @@ every crossing:
 
 The low-pass corner has the least margin: 12.09 kHz at ss_1v62_70c against
 the 12 kHz of its own row, because R_Y is lowest there and the MIM at Y is
-fixed. The passband row keeps 1.67 dB of margin at that crossing. The
+fixed. The passband row keeps 1.54 dB of margin at that crossing. The
 high-pass corner comes next, 83.6 Hz against 80 Hz at the same crossing,
 where the X servo's loop is slowest (118 Hz) and the Y loop, at 16 Hz,
 pulls the nested corner below it.
@@ -518,7 +518,7 @@ Low-pass corner
 The low-pass corner was 34 to 41 kHz, set by Y's own capacitance of about
 1.1 pF. Three 20x20 MIM units at Y (2.4 pF) gave 11.9 to 12.7 kHz, with
 12.0 kHz at ss_1v62_0c, at the edge of the 12 to 20 kHz target. Two units
-give 15.0 to 15.4 kHz, and the 7.9 kHz point stays within 1.0 dB of the
+give 15.0 to 15.4 kHz, and the 7.9 kHz point stays about 1 dB below the
 1 kHz gain.
 
 Simulator options on the new servo

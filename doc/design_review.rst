@@ -33,7 +33,7 @@ its schematic) or from ``signoff sim signoff/channel.toml BENCH
        G1 and G2). The Y servo, the symmetric pair with the 16:1 division,
        crosses near 20 Hz.
      - ``ac`` at tt, ss_1v62_0c and ff_1v98_70c: f_low 105, 99 and
-       107 Hz, passband_dev at most 0.97 dB (rows ``hp_corner`` and
+       107 Hz, passband_dev at most 1.08 dB (rows ``hp_corner`` and
        ``passband``). ``stability``: X servo crossover 152 Hz at tt.
    * - R2
      - The Y load runs into its knee at ss, so THD is about 3 %.
@@ -147,7 +147,7 @@ its schematic) or from ``signoff sim signoff/channel.toml BENCH
        an ADC at 31.25 kS/s would, through ``benches/sampled_noise.py``.
      - Row ``lp_corner`` (12 to 20 kHz): 14.2 to 14.5 kHz. ``sampled_noise``
        at tt: 7.24 uVrms with the aliases (6.39 in band, 3.41 aliased).
-       Passband row with both corners at their ends: at most 0.97 dB.
+       Passband row with both corners at their ends: at most 1.08 dB.
    * - F4
      - The actuator covers only about +-8 mV of electrode DC offset, and
        recovery after power-up or an overload takes up to about a second.
@@ -193,7 +193,7 @@ its schematic) or from ``signoff sim signoff/channel.toml BENCH
        12 mV on 30 samples at ss_1v62_0c. The range is stated in the
        datasheet.
      - At +-12 mV on every sample: gain 53.32 to 54.23 dB, passband at most
-       1.05 dB, OUT within 16.6 mV of mid-supply, THD at most 0.26 %. The
+       1.16 dB, OUT within 16.6 mV of mid-supply, THD at most 0.26 %. The
        high-pass corner falls to 56 to 73 Hz at -8 mV and 32 to 47 Hz at
        -12 mV, as the actuator's current falls.
    * - G4

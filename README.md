@@ -81,7 +81,7 @@ stand-ins.
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
 | Midband gain at 1 kHz | 48 to 60 dB | 53.80 to 53.83 dB | all corners | extracted leaves |
-| Passband departure, 300 Hz to 7.9 kHz | at most 3 dB | 0.97 dB worst | ss_1v62_0c | extracted leaves |
+| Passband departure, 300 Hz to 7.9 kHz | at most 3 dB | 1.08 dB worst | ss_1v62_0c | extracted leaves |
 | Output DC from mid-supply | at most 150 mV | 24.6 mV worst | ff_1v98_70c, 30 samples at each corner | extracted leaves |
 | CMRR at 1 kHz | at least 60 dB | 80.6 dB worst | ss_1v62_0c, 30 samples at each corner | extracted leaves |
 | Input-referred noise, 300 Hz to 7.9 kHz (.noise) | at most 8 uVrms | 6.39 uVrms | tt | extracted leaves |
