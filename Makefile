@@ -63,7 +63,7 @@ CROSSINGS := tt_1v62_0c,tt_1v62_70c,tt_1v98_0c,tt_1v98_70c,ss_1v62_70c,ss_1v98_0
 
 # every bench at the corner crossings, then thd, dc and cmrr on 30 samples at the weakest ones
 crossings: layout
-	$(SIGNOFF) sim tests/crossings.toml ac dc cmrr thd reach stability function powerup supply noise lfp --corner $(CROSSINGS) --samples 0 -j $(DATASHEET_CORES) --out build/crossings/nominal; test $$? -le 1
+	$(SIGNOFF) sim tests/crossings.toml ac dc cmrr thd stability function powerup supply noise lfp --corner $(CROSSINGS) --samples 0 -j $(DATASHEET_CORES) --out build/crossings/nominal; test $$? -le 1
 	$(SIGNOFF) sim tests/crossings.toml thd dc cmrr --corner fs_1v62_0c,sf_1v62_0c,ss_1v62_0c_rclow,ff_1v62_70c,ss_1v98_70c --samples 30 -j $(DATASHEET_CORES) --out build/crossings/mismatch; test $$? -le 1
 
 .PHONY: model-test spikes-model linearity thd-points plot-linearity plot-spikes

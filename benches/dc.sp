@@ -16,17 +16,23 @@ vsn TN VCM dc {-offset/2}
 xep INP TP boa_electrode
 xen INN TN boa_electrode
 
+* second-stage offset (skew, 0 by default) in series with the X servo's sense input
+* The X servo then holds X at XREF + skew, as a VGS mismatch of skew between
+* MN_L and the XREF diode would, and the Y servo's trim must take it out.
+.param skew=0
+vskew X XSENSE dc {skew}
+
 * channel into the ADC sampling capacitor
-xdut VDD 0 INP INN OUT VREF IBIAS boa_channel
+xdut VDD 0 INP INN OUT OUT X XSENSE VREF IBIAS boa_channel_loop
 cadc OUT 0 2p
 
 .control
 set num_threads=1
-save v(out) v(vdd) v(xdut.x) v(xdut.y) v(xdut.outa) v(xdut.xcore.oa1_t) v(xdut.xcore.ob1_t) v(xdut.xservo.gate) v(xdut.trim) v(xdut.pbl)
+save v(out) v(vdd) v(x) v(xdut.y) v(xdut.outa) v(xdut.xcore.oa1_t) v(xdut.xcore.ob1_t) v(xdut.xservo.gate) v(xdut.trim) v(xdut.pbl)
 op
 let out_op = v(out)
 let vdd_op = v(vdd)
-let x_v = v(xdut.x)
+let x_v = v(x)
 let y_v = v(xdut.y)
 let outa_v = v(xdut.outa)
 let qa_v = v(xdut.xcore.oa1_t)

@@ -295,8 +295,8 @@ Output level under mismatch
 ---------------------------
 
 The Y servo holds OUT at VREF through a trim pair at XREF, which steers the
-second stage's current by up to about 25 % either way. The ``reach`` bench
-stands for a second-stage mismatch with a source of 12 mV, about five times
+second stage's current by up to about 25 % either way. The ``dc`` bench's
+``skew`` parameter stands for a second-stage mismatch with a source of 12 mV, about five times
 the spread over mismatch, in series with the X servo's sense input. These
 rows are the project's own, in run A:
 
@@ -1081,5 +1081,5 @@ What was not run
 * The field-potential and 300 Hz rows were run without mismatch.
 * The output DC over 1000 samples (``make dc-spread``) was run at
   ff_1v98_70c only. At the other corners the trim's reach rests on 30
-  samples and on the ``reach`` bench, whose offset source stands for the
+  samples and on the ``dc`` bench's ``skew`` source, which stands for the
   second stage's mismatch as one VGS difference.

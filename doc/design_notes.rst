@@ -254,7 +254,7 @@ specification's ranges allow, from a configuration that adds these corners
 to ``signoff/channel.toml`` (``tests/crossings.toml``), with ``make crossings``,
 which runs::
 
-    signoff sim tests/crossings.toml ac dc cmrr thd reach stability function powerup supply noise lfp --corner CORNERS --samples 0
+    signoff sim tests/crossings.toml ac dc cmrr thd stability function powerup supply noise lfp --corner CORNERS --samples 0
 
 The corners are tt, ss, ff, sf and fs at 1.62 and 1.98 V and at 0 and
 70 C, with the passives high for ss, low for ff and typical otherwise, plus
@@ -653,14 +653,13 @@ showed it:
 * ``make dc-spread`` (1000 samples at ff_1v98_70c, six leaves extracted):
   -210.2 mV worst (sample 919), 3 samples beyond 150 mV and 6 with the trim
   at its end (row ``trim_range``).
-* ``signoff sim signoff/channel.toml reach --at skew=...``, the ``reach``
-  bench, which puts a source in series with the X servo's sense input so
-  that the X servo holds X off XREF as a VGS mismatch in the second stage
-  would. The trim gave out between +6 and +8 mV at every corner, and at +12
-  mV OUT sat 730, 635 and 769 mV low at tt, ss_1v62_0c and ff_1v98_70c. Read
-  through that bench's curve, the 1393 samples of the first run that kept
-  their trim spread with a sigma of 2.4 mV of such an offset, so the worst
-  of 1400 sat near 9 mV.
+* ``signoff sim signoff/channel.toml dc --at skew=...``, whose ``skew``
+  source in series with the X servo's sense input makes the X servo hold X
+  off XREF as a VGS mismatch in the second stage would. The trim gave out
+  between +6 and +8 mV at every corner, and at +12 mV OUT sat 730, 635 and
+  769 mV low at tt, ss_1v62_0c and ff_1v98_70c. Read through that curve, the
+  1393 samples of the first run that kept their trim spread with a sigma of
+  2.4 mV of such an offset, so the worst of 1400 sat near 9 mV.
 
 Three attempts followed, each run on a copy of the schematic with
 ``signoff sim --schematic``:
@@ -686,14 +685,14 @@ Three attempts followed, each run on a copy of the schematic with
 
 The drawn trim is the third attempt at the same W/L, two W21 L7 units,
 which fit side by side under the reference source in its column. The
-``reach`` rows ``trim_reach`` and ``trim_reach_rail`` hold +-12 mV, about
+rows ``trim_reach`` and ``trim_reach_rail`` hold +-12 mV of ``skew``, about
 five sigma, at every corner, and ``trim_range`` holds every sample of the
 out_dc row off the rails. After the change:
 
 * ``make dc-spread``: 26.3 mV worst (sample 336), no sample with the trim
   at its end, the Y servo's output at least 0.85 V from either rail. TRIM
   stayed within -18 to +93 mV of PBL, against -46 and +140 mV at -12 and
-  +12 mV of the ``reach`` bench at that corner.
+  +12 mV of ``skew`` at that corner.
 * ``signoff run signoff/channel.toml``: at +-12 mV OUT stays within 7.0 mV
   of mid-supply and the trim at least 0.45 V from a rail. The Y loop crosses
   at 18.6 to 25.3 Hz with a margin of at least 76.1 deg (80.9 deg before),
