@@ -186,18 +186,18 @@ take minutes each.
 
 `.ci/run` installs the packages that the tests use, runs `make test` with an
 empty HOME, prints `signoff/pending` and ends with a line `N passed, N
-failed`. A whole run on a clean clone took 1606 s on 8 cores here. The test
+failed`. A whole run on a clean clone took 1395 s on 8 cores here. The test
 runner prints each case's time. The configurations took these times in that
 run:
 
 | Configuration | Time (s) |
 |---|---|
-| `core.toml` | 32 |
+| `core.toml` | 29 |
 | `boa_ls.toml`, `boa_fold.toml`, `boa_cs.toml`, `boa_buf.toml`, `boa_bias.toml`, `boa_mux.toml` | 6 to 9 each |
-| `boa_servo.toml` | 16 |
-| `boa_drv.toml` | 28 |
-| `channel.toml` (the output DC and CMRR rows on 30 samples at each of three corners) | 706 |
-| `macro.toml` | 37 |
-| `array.toml` (the sequencer's flow, the array's `.ac` bench and its clocked supply run) | 338 |
-| `make array-netlist` (the sequencer's flow, for the array's benches) | 96 |
-| `make buf-devices` and `make macro-devices` (stand-ins) | 22 and 96 |
+| `boa_servo.toml` | 14 |
+| `boa_drv.toml` | 21 |
+| `channel.toml` (the output DC and CMRR rows on 30 samples at each of three corners) | 591 |
+| `macro.toml` | 36 |
+| `array.toml` (the sequencer's flow, the array's `.ac` bench and its clocked supply run) | 333 |
+| `make array-netlist` (the sequencer's flow, for the array's benches) | 81 |
+| `make buf-devices` and `make macro-devices` (stand-ins) | 17 and 84 |
